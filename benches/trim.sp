@@ -1,0 +1,18 @@
+picket-therm trim bench
+* ---------------------------------------------------------------------------
+* trim.sp   mu from -20 to 85 C for the one-point trim
+* ---------------------------------------------------------------------------
+
+.include sensor.inc
+.save v(fout_t) v(fout_r)
+
+.control
+set num_threads=1
+foreach temperature -20 -5 10 25 27 40 55 70 85
+  option temp=$temperature
+  tran 0.5n 12u
+  wrdata mu_$temperature.txt v(fout_t) v(fout_r)
+end
+.endc
+
+.end

@@ -1,0 +1,133 @@
+# ---------------------------------------------------------------------------
+# post.py   figures from the benches' waveform files
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from picket import measure, reading
+
+SKIP_S = 2e-6
+TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
+UNTRIMMED_TEMPERATURES = (-20, 27, 85)
+SUPPLIES = ("1.62", "1.98")
+SETTLE_TOLERANCE = 0.01
+ENABLE_AT_S = 1e-6
+RAMP_END_S = 100e-6
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def threshold(value):
+    return 0.5 * (float(np.max(value)) + float(np.min(value)))
+
+
+def mu_from_file(path):
+    """mu = f(fout_t)/f(fout_r) after the start-up periods, from a wrdata file of the two outputs."""
+    signal, reference = measure.read_wrdata(path, 2)
+    start = signal[0][0] + SKIP_S
+    level = threshold(reference[1][reference[0] >= start])
+    return measure.ratio(signal, reference, level, start=start)
+
+
+def temperature_name(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def print_figure(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def sweep(folder, temperatures):
+    mus = []
+    for temperature in temperatures:
+        mu = mu_from_file(folder / f"mu_{temperature:g}.txt")
+        print_figure(f"mu_{temperature_name(temperature)}", mu)
+        mus.append(mu)
+    return mus
+
+
+def trim(folder):
+    mus = sweep(folder, TRIM_TEMPERATURES)
+    errors = reading.errors(reading.fixed_curve(), TRIM_TEMPERATURES, mus, trimmed=True)
+    for temperature, error in zip(TRIM_TEMPERATURES, errors):
+        print_figure(f"trimmed_{temperature_name(temperature)}", error)
+    print_figure("error_c", abs(measure.worst(errors)))
+
+
+def untrimmed(folder):
+    mus = sweep(folder, UNTRIMMED_TEMPERATURES)
+    curve = reading.fixed_curve()
+    before = reading.errors(curve, UNTRIMMED_TEMPERATURES, mus, trimmed=False)
+    after = reading.errors(curve, UNTRIMMED_TEMPERATURES, mus, trimmed=True)
+    print_figure("error_c", abs(measure.worst(before)))
+    print_figure("trimmed_error_c", abs(measure.worst(after)))
+
+
+def supply(folder):
+    curve = reading.fixed_curve()
+    readings = []
+    for volts in SUPPLIES:
+        mu = mu_from_file(folder / f"mu_{volts}.txt")
+        print_figure(f"mu_{volts.replace('.', 'v')}", mu)
+        readings.append(curve.temperature(reading.code_from_mu(mu)))
+    print_figure("shift_c", abs(readings[1] - readings[0]))
+
+
+def loop(folder):
+    for name in ("ptat", "ctat"):
+        runs = []
+        for run in ("voltage", "current"):
+            records = measure.read_wrdata(folder / f"loop_{name}_{run}.txt", 6)
+            frequency_hz = records[0][0]
+            if any(not np.array_equal(record[0], frequency_hz) for record in records):
+                raise measure.MeasureError(f"loop_{name}_{run}.txt holds vectors on different frequencies")
+            parts = [records[2 * index][1] + 1j * records[2 * index + 1][1] for index in range(3)]
+            runs.append(parts)
+        gain = measure.tian_loop_gain(*runs)
+        print_figure(f"pm_{name}_deg", measure.phase_margin(frequency_hz, gain))
+
+
+def startup(folder):
+    worst = []
+    for case, origin in (("enable", ENABLE_AT_S), ("ramp", RAMP_END_S)):
+        times = []
+        for time, value in measure.read_wrdata(folder / f"startup_{case}.txt", 2):
+            tail = value[time > time[-1] / 2]
+            times.append(measure.settle_time(time, value, threshold(tail), SETTLE_TOLERANCE, origin))
+        print_figure(f"settle_{case}_us", max(times) * 1e6)
+        worst.append(max(times))
+    print_figure("settle_us", max(worst) * 1e6)
+
+
+BENCHES = {"trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its waveform files.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the run")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](Path(args.dir))
+    except (measure.MeasureError, reading.ReadingError) as error:
+        print(f"Error: {args.bench}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
