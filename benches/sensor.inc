@@ -16,4 +16,4 @@ xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 
 * Each ring starts from its operating point, which is a balanced state, so one
 * ring node is held low during the operating point and released at time zero.
-.ic v(xsensor.xvco_t.RINGNODE)=0 v(xsensor.xvco_r.RINGNODE)=0
+.ic v(xsensor.xvco_t.n1)=0 v(xsensor.xvco_r.n1)=0

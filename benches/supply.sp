@@ -4,14 +4,14 @@ picket-therm supply bench
 * ---------------------------------------------------------------------------
 
 .include sensor.inc
-.save v(fout_t) v(fout_r)
+.save v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
 
 .control
 set num_threads=1
 foreach volts 1.62 1.98
   alter vsupply dc=$volts
-  tran 0.5n 12u
-  wrdata mu_$volts.txt v(fout_t) v(fout_r)
+  tran 1n 12u
+  wrdata mu_$volts.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
 end
 .endc
 

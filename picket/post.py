@@ -12,13 +12,15 @@ import numpy as np
 
 from picket import measure, reading
 
-SKIP_S = 2e-6
+# The rings settle inside about 5 us after the kick, and the loops before that.
+SKIP_S = 5e-6
 TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
 UNTRIMMED_TEMPERATURES = (-20, 27, 85)
 SUPPLIES = ("1.62", "1.98")
 SETTLE_TOLERANCE = 0.01
-ENABLE_AT_S = 1e-6
 RAMP_END_S = 100e-6
+ENABLE_LOW_S = 150e-6
+ENABLE_AT_S = 155e-6
 
 
 # ---------------------------------------------------------------------------
@@ -30,7 +32,7 @@ def threshold(value):
 
 
 def mu_from_file(path):
-    """mu = f(fout_t)/f(fout_r) after the start-up periods, from a wrdata file of the two outputs."""
+    """mu = f_T/f_R after the start-up periods, from a wrdata file of one ring node of each VCO."""
     signal, reference = measure.read_wrdata(path, 2)
     start = signal[0][0] + SKIP_S
     level = threshold(reference[1][reference[0] >= start])
@@ -102,12 +104,14 @@ def loop(folder):
 
 
 def startup(folder):
+    records = measure.read_wrdata(folder / "startup.txt", 2)
     worst = []
-    for case, origin in (("enable", ENABLE_AT_S), ("ramp", RAMP_END_S)):
+    for case, origin, stop in (("ramp", RAMP_END_S, ENABLE_LOW_S), ("enable", ENABLE_AT_S, None)):
         times = []
-        for time, value in measure.read_wrdata(folder / f"startup_{case}.txt", 2):
-            tail = value[time > time[-1] / 2]
-            times.append(measure.settle_time(time, value, threshold(tail), SETTLE_TOLERANCE, origin))
+        for time, value in records:
+            inside = (time >= origin) & (time <= (stop if stop else time[-1]))
+            tail = value[inside][-value[inside].size // 4:]
+            times.append(measure.settle_time(time[inside], value[inside], threshold(tail), SETTLE_TOLERANCE, origin))
         print_figure(f"settle_{case}_us", max(times) * 1e6)
         worst.append(max(times))
     print_figure("settle_us", max(worst) * 1e6)

@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who took part in neither
+the plan nor the design. The table below keeps every failing case that they
+showed, with its fix and the bench or run that covers it. Numbers in the first
+column follow the review. R1 to R3 are the cases of a second review of the
+plan, which read the plan and the specification without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - One pnp unit at 1 uA gives VBE 0.676 V, a slope of 1/659 per C and a
+       trim step of 0.16 C, and 0.76 V of VBE at ss_cold.
+     - serious
+     - Q1 is 10 units and Q2 80 units, near 0.1 uA each. alpha is set from the
+       simulated VBE.
+     - ``pnp_pair`` deck (VBE and slope at -20, 27, 85 C); trim bench slope
+   * - 2
+     - Uncascoded copies N_T and N_R see 0.36 V more Vds at 1.98 V than at
+       1.62 V, which moves the copy ratio 0.9 to 2.5 % (1.3 to 3.8 C).
+     - serious
+     - Cascoded copies with replica-biased cascodes.
+     - ``supply`` row at every corner; ``copy_ratio`` deck
+   * - 3
+     - An f0 of 1 % of f_R is 3 C by itself. An unstarved enable stage acts
+       as f0.
+     - serious
+     - f0 under 0.1 % of f_R, every stage starved on both edges.
+     - ``vco_fi`` deck (f0/f_R at -20, 27, 85 C); trim row
+   * - 4
+     - About 100 um^2 per mirror device gives sigma(K_T/K_R) of 1.7 to 2.5 %,
+       12 to 18 C before trim for the worst of 30 draws.
+     - serious
+     - About 400 um^2 per diode and starver, for sigma(K_T/K_R) of 0.8 % or
+       less. Swapping the VCO roles between half windows is the next step if
+       the untrimmed row misses.
+     - ``untrimmed`` row (10 seeds a corner); ``vco_mismatch`` deck
+   * - 5
+     - M5 with its body at vss needs about 1.45 V of gate at ss_cold, at the
+       edge of the A2 output swing.
+     - serious
+     - M5 with its body tied to its source (isolated p-well).
+     - ``follower_margin`` deck; ``loop`` and ``startup`` rows at ss_cold
+   * - 6
+     - 660 um^2 input devices for 0.6 mV of offset put poles near 1 MHz at x
+       and e1, inside a 1 to 2 pF Miller design's crossover.
+     - moderate
+     - sigma(Vos) of 1.0 mV or less (about 240 um^2), crossover near 0.3 MHz.
+     - ``loop`` rows at three corners and three temperatures; ``untrimmed``
+       row
+   * - 7
+     - A gated count is the floor or ceiling of 128 f_T/f_R, so quantisation
+       takes the whole 1 count of the conversion row.
+     - moderate
+     - See R3, which replaced the same-window comparison.
+     - ``convert`` bench
+   * - 8
+     - The start-up budget equalled the 40 us limit and left out A1 slewing
+       into its Miller capacitor.
+     - moderate
+     - Budget of 25 us, itemised.
+     - ``startup`` row at every corner, -20 and 85 C
+   * - 9
+     - With fout_t stuck and fout_r alive, the window closes, so a timeout on
+       the window never fires and the code lies between 0 and 127.
+     - moderate
+     - Timeout counted from en rising. Capture only after the synchronised
+       temperature gate has been seen high and then low.
+     - Counter testbench cases with fout_t held at 0 and at 1 and fout_r
+       held, each ending in code 4095
+   * - 10
+     - With en high from power-up, the counter's flops start at random.
+     - moderate
+     - en must be low for two clock cycles after VDD is valid. The ramp case
+       of the start-up bench judges the analog blocks alone.
+     - ``startup`` bench ramp case; Icarus reset test (not built yet)
+   * - 11
+     - The power table did not add up, and d_cosim draws no current.
+     - moderate
+     - 110 uW of transistors plus 20 uW of logic from the flow, stated apart.
+     - ``power`` row (transistors only)
+   * - 12
+     - The trim budget left out product quantisation and trim rounding.
+     - moderate
+     - Trim rounding is in the row. Product quantisation is stated in the
+       datasheet.
+     - ``trim`` row
+   * - R1
+     - The trim row runs on the schematic, while the specification takes it
+       from the extracted core. Wiring that loads one ring 2 % more moves the
+       error at 85 C by 1.2 C.
+     - serious
+     - A core subcircuit that matches the drawn core, whose extracted netlist
+       the trim and model benches use at every corner. Not built yet: the
+       drawn core is later work.
+     - Listed in ``signoff/pending``
+   * - R2
+     - The trim budget leaves out mismatch, whose temperature-dependent part
+       a 27 C trim does not remove (about 0.7 C sigma at 85 C).
+     - serious
+     - Each mismatch seed of the untrimmed bench is also trimmed at 27 C and
+       held to 3.0 C.
+     - ``untrimmed.trimmed_error_c``, own row ``trim_error_mismatch``
+   * - R3
+     - The conversion row compared the code with mu from the edges of the
+       same window, so a wrong settled state of the loops reads as no error.
+     - serious
+     - The code is compared with 128 mu from a frequency run that starts
+       from the operating point in the same bench. The same-window figure is
+       kept as a diagnostic of the counter.
+     - ``convert.code_error_lsb`` against ``convert.code_error_window_lsb``

@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# test_post.py   tests of the bench figures from waveform files
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from picket import post, reading
+from picket.reading import Curve
+
+CURVE = Curve(c0=2050.0, slope=6.8, curvature=1e-5)
+
+
+@pytest.fixture(autouse=True)
+def fixed_curve(monkeypatch):
+    monkeypatch.setattr(reading, "fixed_curve", lambda: CURVE)
+
+
+def wave(period, stop=12e-6, points=24001):
+    time = np.linspace(0, stop, points)
+    return time, 0.9 + 0.9 * np.sin(2 * math.pi * time / period + 0.3)
+
+
+def write_pair(path, mu, reference_period=250e-9):
+    time, reference = wave(reference_period)
+    _, signal = wave(reference_period / mu)
+    np.savetxt(path, np.column_stack([time, signal, time, reference]))
+
+
+def mu_reading(temperature):
+    """mu whose code reads exactly temperature on CURVE."""
+    low, high = 0.0, 4096.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if CURVE.temperature(middle) < temperature else (low, middle)
+    return low / 4096
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_mu_of_known_waves(tmp_path):
+    write_pair(tmp_path / "mu.txt", 0.53)
+    assert post.mu_from_file(tmp_path / "mu.txt") == pytest.approx(0.53, rel=1e-4)
+
+
+def test_trim_of_exact_sensor_is_zero(tmp_path, capsys):
+    for temperature in post.TRIM_TEMPERATURES:
+        write_pair(tmp_path / f"mu_{temperature:g}.txt", mu_reading(temperature))
+    assert post.main(["trim", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["error_c"] < 0.05
+
+
+def test_trim_sees_a_slope_error(tmp_path, capsys):
+    for temperature in post.TRIM_TEMPERATURES:
+        write_pair(tmp_path / f"mu_{temperature:g}.txt", mu_reading(27 + 1.1 * (temperature - 27)))
+    assert post.main(["trim", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["error_c"] == pytest.approx(0.1 * 58, abs=0.1)
+
+
+def test_untrimmed_offset_and_its_trim(tmp_path, capsys):
+    for temperature in post.UNTRIMMED_TEMPERATURES:
+        write_pair(tmp_path / f"mu_{temperature:g}.txt", mu_reading(temperature) + 54 / 4096)
+    assert post.main(["untrimmed", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["error_c"] == pytest.approx(54 / 6.8, rel=0.1)
+    assert found["trimmed_error_c"] < 0.05
+
+
+def test_supply_shift_in_both_orders(tmp_path, capsys):
+    write_pair(tmp_path / "mu_1.62.txt", mu_reading(27.0))
+    write_pair(tmp_path / "mu_1.98.txt", mu_reading(28.0))
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["shift_c"] == pytest.approx(1.0, abs=0.02)
+    write_pair(tmp_path / "mu_1.62.txt", mu_reading(28.0))
+    write_pair(tmp_path / "mu_1.98.txt", mu_reading(27.0))
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["shift_c"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_missing_temperature_fails(tmp_path, capsys):
+    for temperature in post.UNTRIMMED_TEMPERATURES[:-1]:
+        write_pair(tmp_path / f"mu_{temperature:g}.txt", 0.5)
+    assert post.main(["untrimmed", "--dir", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert "Error" in output and "error_c =" not in output
+
+
+def test_short_record_fails(tmp_path, capsys):
+    time = np.linspace(0, 7e-6, 5001)
+    values = 0.9 + 0.9 * np.sin(2 * math.pi * time / 250e-9)
+    np.savetxt(tmp_path / "mu_1.62.txt", np.column_stack([time, values, time, values]))
+    write_pair(tmp_path / "mu_1.98.txt", 0.5)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "fewer than" in capsys.readouterr().out
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    (tmp_path / "mu_1.62.txt").write_text("0 0.1 0 0.2\nnan 1 2 3\n")
+    write_pair(tmp_path / "mu_1.98.txt", 0.5)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
