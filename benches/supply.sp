@@ -11,7 +11,7 @@ set num_threads=1
 foreach volts 1.62 1.98
   alter vsupply dc=$volts
   tran 1n 12u
-  wrdata mu_$volts.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+  wrdata mu_{$volts}.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
 end
 .endc
 

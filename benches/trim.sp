@@ -11,7 +11,7 @@ set num_threads=1
 foreach temperature -20 -5 10 25 27 40 55 70 85
   option temp=$temperature
   tran 1n 12u
-  wrdata mu_$temperature.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+  wrdata mu_{$temperature}.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
 end
 .endc
 

@@ -21,6 +21,9 @@ SETTLE_TOLERANCE = 0.01
 RAMP_END_S = 100e-6
 ENABLE_LOW_S = 150e-6
 ENABLE_AT_S = 155e-6
+CONVERT_WINDOW = 128
+CONVERT_FREQUENCY_STOP_S = 12e-6
+CONVERT_ENABLE_S = 13e-6
 
 
 # ---------------------------------------------------------------------------
@@ -117,7 +120,48 @@ def startup(folder):
     print_figure("settle_us", max(worst) * 1e6)
 
 
-BENCHES = {"trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop, "startup": startup}
+def convert(folder):
+    """Code of one whole-circuit conversion against 128 mu from the frequency span of the same run.
+
+    The sensor runs from its operating point with en high until 12 us, which
+    is the frequency measurement. en then falls and rises at 13 us, and the
+    counter converts. The file holds a ring node of each VCO, the window
+    gate, done, the code from its top bit down, the supply voltage and the
+    supply current.
+    """
+    records = measure.read_wrdata(folder / "convert.txt", 18)
+    ring_t, ring_r, window, done = records[:4]
+    bits = records[4:16]
+    volts = float(np.median(records[16][1]))
+    time, current = records[17]
+
+    level = threshold(ring_r[1][ring_r[0] >= SKIP_S])
+    mu = measure.ratio(ring_t, ring_r, level, start=SKIP_S, stop=CONVERT_FREQUENCY_STOP_S)
+
+    opened = measure.edges(*window, volts / 2, rising=True)
+    closed = measure.edges(*window, volts / 2, rising=False)
+    opened = opened[opened > CONVERT_ENABLE_S]
+    closed = closed[closed > CONVERT_ENABLE_S]
+    if opened.size != 1 or closed.size != 1 or closed[0] <= opened[0]:
+        raise measure.MeasureError(f"the window opened {opened.size} and closed {closed.size} times after en rose")
+    if done[1][-1] < volts / 2:
+        raise measure.MeasureError("done is low at the end of the run, so the conversion never finished")
+    code = sum(1 << (11 - index) for index, (_, value) in enumerate(bits) if value[-1] > volts / 2)
+    mu_window = measure.ratio(ring_t, ring_r, level, start=opened[0], stop=closed[0])
+
+    inside = (time >= opened[0]) & (time <= closed[0])
+    power = -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * volts
+
+    print_figure("code", code)
+    print_figure("mu", mu)
+    print_figure("mu_window", mu_window)
+    print_figure("code_error_lsb", abs(code - CONVERT_WINDOW * mu))
+    print_figure("code_error_window_lsb", abs(code - CONVERT_WINDOW * mu_window))
+    print_figure("power_uw", power * 1e6)
+    print_figure("reading_c", reading.fixed_curve().temperature(code * reading.WINDOW / CONVERT_WINDOW))
+
+
+BENCHES = {"convert": convert, "trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop, "startup": startup}
 
 
 def main(argv=None):

@@ -107,3 +107,52 @@ def test_garbled_file_fails(tmp_path, capsys):
     write_pair(tmp_path / "mu_1.98.txt", 0.5)
     assert post.main(["supply", "--dir", str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Whole-circuit conversion
+# ---------------------------------------------------------------------------
+
+def write_conversion(path, mu, code, done=True, window=(60e-6, 92e-6), current_ua=50.0):
+    time = np.linspace(0, 100e-6, 40001)
+    ring_r = 0.9 + 0.9 * np.sin(2 * math.pi * time / 250e-9)
+    ring_t = 0.9 + 0.9 * np.sin(2 * math.pi * time * mu / 250e-9)
+    gate = np.where((time > window[0]) & (time < window[1]), 1.8, 0.0) if window else np.zeros_like(time)
+    finished = np.where(time > 95e-6, 1.8, 0.0) if done else np.zeros_like(time)
+    bits = [np.full_like(time, 1.8 if code >> (11 - index) & 1 else 0.0) for index in range(12)]
+    supply = np.full_like(time, 1.8)
+    current = np.where(gate > 0, -current_ua * 1e-6, -10e-6)
+    columns = []
+    for vector in (ring_t, ring_r, gate, finished, *bits, supply, current):
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_conversion_error_both_ways(tmp_path, capsys):
+    write_conversion(tmp_path / "convert.txt", 0.52, 67)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["code"] == 67
+    assert found["code_error_lsb"] == pytest.approx(67 - 128 * 0.52, abs=0.01)
+    assert found["power_uw"] == pytest.approx(90.0, rel=1e-3)
+    write_conversion(tmp_path / "convert.txt", 0.52, 66)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["code_error_lsb"] == pytest.approx(128 * 0.52 - 66, abs=0.01)
+
+
+def test_conversion_code_bits_are_not_reversed(tmp_path, capsys):
+    write_conversion(tmp_path / "convert.txt", 0.5, 0b000001000001 + 2)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["code"] == 67
+
+
+def test_conversion_without_done_fails(tmp_path, capsys):
+    write_conversion(tmp_path / "convert.txt", 0.52, 67, done=False)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 1
+    assert "never finished" in capsys.readouterr().out
+
+
+def test_conversion_without_window_fails(tmp_path, capsys):
+    write_conversion(tmp_path / "convert.txt", 0.52, 67, window=None)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 1
+    assert "window opened 0" in capsys.readouterr().out

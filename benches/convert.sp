@@ -1,0 +1,104 @@
+picket-therm whole-circuit conversion
+* ---------------------------------------------------------------------------
+* convert.sp   analog top and counter through one conversion
+* ---------------------------------------------------------------------------
+
+.param vdd=1.8
+
+.include cells.inc
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+* vdd feeds picket_analog alone, so its current is the analog power.
+
+vdd   vdd   0  {vdd}
+vdig  vdig  0  {vdd}
+
+* ---------------------------------------------------------------------------
+* Clock and enable
+* ---------------------------------------------------------------------------
+
+vclk   clk_src  0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk   clk_src  clk_in  300
+xclk   clk_in   0 0 vdig vdig  clk     sky130_fd_sc_hd__buf_2
+
+* en is high from the operating point until 12 us, which gives the frequency
+* reference of the same circuit, then low for ten clock cycles, which resets
+* the counter, and high again from 13 us for the conversion itself.
+ven    en_src   0  pwl(0 {vdd} 12u {vdd} 12.002u 0 13u 0 13.002u {vdd})
+ren    en_src   en_in   300
+xen    en_in    0 0 vdig vdig  en      sky130_fd_sc_hd__buf_2
+xen_a  en_in    0 0 vdig vdig  en_a    sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Analog top
+* ---------------------------------------------------------------------------
+
+xdut  vdd 0 en_a fout_t fout_r ptat ptat ctat ctat  picket_analog
+
+* Each ring starts from its operating point, a balanced state, so one ring
+* node is held low during the operating point and released at time zero.
+.ic v(xdut.xvco_t.n1)=0 v(xdut.xvco_r.n1)=0
+
+xbuf_t  fout_t  0 0 vdig vdig  fout_t_dig  sky130_fd_sc_hd__buf_2
+xbuf_r  fout_r  0 0 vdig vdig  fout_r_dig  sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Counter
+* ---------------------------------------------------------------------------
+* The image is built with WINDOW_LOG2 = 7 and carries the window gate as a
+* last output for the power measurement. trim is held at 0.
+
+.model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd})
+.model counter   d_cosim(simulation="ivlng"
++                        sim_args=["$ROOT/build/rtl/picket_counter_w7.vvp"])
+
+abridge_in  [clk en fout_t_dig fout_r_dig 0]  [d_clk d_en d_fout_t d_fout_r d_zero]  to_logic
+
+acounter  [d_clk d_en d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_fout_t d_fout_r]
++         [d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
++          d_code3 d_code2 d_code1 d_code0 d_done d_window]
++         counter
+
+abridge_out  [d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
++             d_code3 d_code2 d_code1 d_code0 d_done d_window]
++            [code11 code10 code9 code8 code7 code6 code5 code4
++             code3 code2 code1 code0 done window]
++            to_analog
+
+* ---------------------------------------------------------------------------
+* Output loads
+* ---------------------------------------------------------------------------
+
+xload11  code11  0 0 vdig vdig  load11  sky130_fd_sc_hd__buf_1
+xload10  code10  0 0 vdig vdig  load10  sky130_fd_sc_hd__buf_1
+xload9   code9   0 0 vdig vdig  load9   sky130_fd_sc_hd__buf_1
+xload8   code8   0 0 vdig vdig  load8   sky130_fd_sc_hd__buf_1
+xload7   code7   0 0 vdig vdig  load7   sky130_fd_sc_hd__buf_1
+xload6   code6   0 0 vdig vdig  load6   sky130_fd_sc_hd__buf_1
+xload5   code5   0 0 vdig vdig  load5   sky130_fd_sc_hd__buf_1
+xload4   code4   0 0 vdig vdig  load4   sky130_fd_sc_hd__buf_1
+xload3   code3   0 0 vdig vdig  load3   sky130_fd_sc_hd__buf_1
+xload2   code2   0 0 vdig vdig  load2   sky130_fd_sc_hd__buf_1
+xload1   code1   0 0 vdig vdig  load1   sky130_fd_sc_hd__buf_1
+xload0   code0   0 0 vdig vdig  load0   sky130_fd_sc_hd__buf_1
+xload_d  done    0 0 vdig vdig  load_d  sky130_fd_sc_hd__buf_1
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(xdut.xvco_t.n2) v(xdut.xvco_r.n2) v(window) v(done)
++    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
++    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
+tran 1n 115u
+wrdata convert.txt v(xdut.xvco_t.n2) v(xdut.xvco_r.n2) v(window) v(done)
++    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
++    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
+.endc
+
+.end

@@ -1,0 +1,69 @@
+vco frequency against control current
+* ---------------------------------------------------------------------------
+* vco_fi.sp   VCO f(I) line fit at three temperatures
+* ---------------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/vco.sp
+.include ../cells/level_buffer.sp
+
+.param vdd=1.8
+
+vdd   vdd 0 {vdd}
+ven   en  0 {vdd}
+ictl  ictl 0 2u
+xvco  vdd 0 en ictl ring vco
+xbuf  vdd 0 ring fout level_buffer
+xload fout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
+
+* kick one ring node off the metastable operating point
+.ic v(xvco.n2)=0
+
+.control
+set num_threads=1
+save fout
+compose ilist values 0.5u 1u 1.5u 2u 2.5u 3u
+compose tlist values -20 27 85
+let ni = length(ilist)
+let freq = vector(ni)
+let jt = 0
+while jt < length(tlist)
+  let tc = tlist[jt]
+  set temp = $&tc
+  let ji = 0
+  while ji < ni
+    let iv = ilist[ji]
+    alter ictl dc = $&iv
+
+    * about 24 periods, 200 steps a period
+    let tper = 0.25/(iv*1e6)*2e-6
+    let tstop = 24*tper
+    let tstep = tper/200
+    tran $&tstep $&tstop
+    meas tran ta when v(fout)=0.9 rise=5
+    meas tran tb when v(fout)=0.9 rise=21
+    let freq[ji] = 16/(tb - ta)
+    let ji = ji + 1
+  end
+
+  * least-squares line f = f0 + k*i
+  let mi = mean(ilist)
+  let mf = mean(freq)
+  let k = mean((ilist - mi)*(freq - mf))/mean((ilist - mi)^2)
+  let f0 = mf - k*mi
+  let fref = f0 + k*2e-6
+  let ratio = f0/fref
+  if tc < 0
+    echo "f0_ratio_m20 = $&ratio"
+  else
+    echo "f0_ratio_$&tc = $&ratio"
+  end
+  if tc = 27
+    echo "k_27 = $&k"
+    echo "fref_27 = $&fref"
+  end
+  print freq
+  let jt = jt + 1
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+matched vco pair gain ratio
+* ---------------------------------------------------------------------------
+* vco_mismatch.sp   gain ratio of two matched VCOs
+* ---------------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.option seed=1
+.include ../cells/vco.sp
+.include ../cells/level_buffer.sp
+
+.param vdd=1.8
+
+vdd     vdd 0 {vdd}
+ven     en  0 {vdd}
+ictl_t  ictl_t 0 1u
+ictl_r  ictl_r 0 1u
+xvco_t  vdd 0 en ictl_t ring_t vco
+xvco_r  vdd 0 en ictl_r ring_r vco
+xbuf_t  vdd 0 ring_t fout_t level_buffer
+xbuf_r  vdd 0 ring_r fout_r level_buffer
+
+.ic v(xvco_t.n2)=0 v(xvco_r.n2)=0
+
+.control
+set num_threads=1
+save fout_t fout_r
+
+* 1 uA
+alter ictl_t dc = 1u
+alter ictl_r dc = 1u
+tran 2.5n 10u
+meas tran ta_t1 when v(fout_t)=0.9 rise=3
+meas tran tb_t1 when v(fout_t)=0.9 rise=19
+meas tran ta_r1 when v(fout_r)=0.9 rise=3
+meas tran tb_r1 when v(fout_r)=0.9 rise=19
+let ft1 = 16/(tb_t1 - ta_t1)
+let fr1 = 16/(tb_r1 - ta_r1)
+set ft1 = $&ft1
+set fr1 = $&fr1
+
+* 2 uA
+alter ictl_t dc = 2u
+alter ictl_r dc = 2u
+tran 1.25n 5u
+meas tran ta_t2 when v(fout_t)=0.9 rise=3
+meas tran tb_t2 when v(fout_t)=0.9 rise=19
+meas tran ta_r2 when v(fout_r)=0.9 rise=3
+meas tran tb_r2 when v(fout_r)=0.9 rise=19
+let ft2 = 16/(tb_t2 - ta_t2)
+let fr2 = 16/(tb_r2 - ta_r2)
+
+let k_t = (ft2 - $ft1)/1e-6
+let k_r = (fr2 - $fr1)/1e-6
+let k_ratio = k_t/k_r
+let f_ratio = ft2/fr2
+echo "k_ratio = $&k_ratio"
+echo "f_ratio = $&f_ratio"
+.endc
+.end
