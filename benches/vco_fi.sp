@@ -21,7 +21,7 @@ xload fout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save fout
+save ring
 compose ilist values 0.5u 1u 1.5u 2u 2.5u 3u
 compose tlist values -20 27 85
 let ni = length(ilist)
@@ -29,30 +29,35 @@ let freq = vector(ni)
 let jt = 0
 while jt < length(tlist)
   let tc = tlist[jt]
-  set temp = $&tc
+  option temp = $&tc
   let ji = 0
   while ji < ni
     let iv = ilist[ji]
     alter ictl dc = $&iv
 
-    * about 24 periods, 200 steps a period
+    * settle 5 us, then about 12 periods at 200 steps a period
     let tper = 0.25/(iv*1e6)*2e-6
-    let tstop = 24*tper
+    let tstop = 5e-6 + 12*tper
     let tstep = tper/200
     tran $&tstep $&tstop
-    meas tran ta when v(fout)=0.9 rise=5
-    meas tran tb when v(fout)=0.9 rise=21
-    let freq[ji] = 16/(tb - ta)
+
+    * ring node crossings at mid swing, slow edges interpolate well
+    meas tran vhi max v(ring) from=4e-6
+    meas tran vlo min v(ring) from=4e-6
+    let vmid = (vhi + vlo)/2
+    meas tran ta when v(ring)=vmid rise=1 td=5e-6
+    meas tran tb when v(ring)=vmid rise=9 td=5e-6
+    let freq[ji] = 8/(tb - ta)
     let ji = ji + 1
   end
 
-  * least-squares line f = f0 + k*i
+  * least-squares line f = f0 + k*i, f0 as a magnitude
   let mi = mean(ilist)
   let mf = mean(freq)
   let k = mean((ilist - mi)*(freq - mf))/mean((ilist - mi)^2)
   let f0 = mf - k*mi
   let fref = f0 + k*2e-6
-  let ratio = f0/fref
+  let ratio = abs(f0/fref)
   if tc < 0
     echo "f0_ratio_m20 = $&ratio"
   else

@@ -3,7 +3,6 @@ matched vco pair gain ratio
 * vco_mismatch.sp   gain ratio of two matched VCOs
 * ---------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.option seed=1
 .include ../cells/vco.sp
 .include ../cells/level_buffer.sp
 
@@ -22,16 +21,22 @@ xbuf_r  vdd 0 ring_r fout_r level_buffer
 
 .control
 set num_threads=1
-save fout_t fout_r
+save ring_t ring_r
 
-* 1 uA
+* 1 uA, settle 5 us, then 16 periods on the ring nodes
 alter ictl_t dc = 1u
 alter ictl_r dc = 1u
-tran 2.5n 10u
-meas tran ta_t1 when v(fout_t)=0.9 rise=3
-meas tran tb_t1 when v(fout_t)=0.9 rise=19
-meas tran ta_r1 when v(fout_r)=0.9 rise=3
-meas tran tb_r1 when v(fout_r)=0.9 rise=19
+tran 2.5n 14u
+meas tran vhi_t1 max v(ring_t) from=4u
+meas tran vlo_t1 min v(ring_t) from=4u
+meas tran vhi_r1 max v(ring_r) from=4u
+meas tran vlo_r1 min v(ring_r) from=4u
+let vm_t = (vhi_t1 + vlo_t1)/2
+let vm_r = (vhi_r1 + vlo_r1)/2
+meas tran ta_t1 when v(ring_t)=vm_t rise=1 td=5u
+meas tran tb_t1 when v(ring_t)=vm_t rise=17 td=5u
+meas tran ta_r1 when v(ring_r)=vm_r rise=1 td=5u
+meas tran tb_r1 when v(ring_r)=vm_r rise=17 td=5u
 let ft1 = 16/(tb_t1 - ta_t1)
 let fr1 = 16/(tb_r1 - ta_r1)
 set ft1 = $&ft1
@@ -40,11 +45,17 @@ set fr1 = $&fr1
 * 2 uA
 alter ictl_t dc = 2u
 alter ictl_r dc = 2u
-tran 1.25n 5u
-meas tran ta_t2 when v(fout_t)=0.9 rise=3
-meas tran tb_t2 when v(fout_t)=0.9 rise=19
-meas tran ta_r2 when v(fout_r)=0.9 rise=3
-meas tran tb_r2 when v(fout_r)=0.9 rise=19
+tran 1.25n 10u
+meas tran vhi_t2 max v(ring_t) from=4u
+meas tran vlo_t2 min v(ring_t) from=4u
+meas tran vhi_r2 max v(ring_r) from=4u
+meas tran vlo_r2 min v(ring_r) from=4u
+let vm_t = (vhi_t2 + vlo_t2)/2
+let vm_r = (vhi_r2 + vlo_r2)/2
+meas tran ta_t2 when v(ring_t)=vm_t rise=1 td=5u
+meas tran tb_t2 when v(ring_t)=vm_t rise=17 td=5u
+meas tran ta_r2 when v(ring_r)=vm_r rise=1 td=5u
+meas tran tb_r2 when v(ring_r)=vm_r rise=17 td=5u
 let ft2 = 16/(tb_t2 - ta_t2)
 let fr2 = 16/(tb_r2 - ta_r2)
 

@@ -5,9 +5,9 @@
 
 * current-limited input inverter
 xlp  pl   vss  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ about 0.5 uA, so the slow ring edge draws little
-xsp  o1   in   pl   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ small gate, light load on the ring node
-xsn  o1   in   nl   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln  nl   vdd  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weaker than the pull-up, centres the threshold on the ring swing
+xsp  o1   in   pl   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ low threshold, turns on at the 0.7 V ring low level of ss cold
+xsn  o1   in   nl   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xln  nl   nl   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ diode under the input, lifts the threshold to the middle of the ring swing
 
 * schmitt trigger
 xs1  sx   o1   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -23,14 +23,14 @@ xmi1   n1    inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60 l=4 nf=1 ad=17.4
 xmi2   n2    inn   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 240 um2 for 1 mV sigma, short L for a low Vsg
 
 * mirror load
-xml1   n1    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, small offset share
-xml2   n2    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml1   n1    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for offset, wide so the input pair stays saturated at ff_hot
+xml2   n2    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * second stage, 4 x 2 uA, same density as the load
-xmo1   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo3   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo4   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo1   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmo2   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmo3   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmo4   out   n1    vss   vss   sky130_fd_pr__nfet_01v8     w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp1   out   ib    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp2   out   ib    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp3   out   ib    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,74 +1,111 @@
 * ---------------------------------------------------------------------------
 * vco.sp   current-starved five-stage ring oscillator
 * ---------------------------------------------------------------------------
+* Each stage integrates a constant pull-up current I/6 on its node and steers
+* a pull-down current I/3 onto the node or into a dump. The node swings
+* between a low level set by the steering dump and a high level set by a
+* pmos clamp. Both levels move with ln(I) by the same Vgs, because the dump
+* gate gn comes from a replica stack of the clamp and dump devices at the
+* stage current, so the swing stays at gh whatever the current.
 
 * ---------------------------------------------------------------------------
-* steered starved inverter
+* steered stage
 * ---------------------------------------------------------------------------
-* The starver current is steered between the output and a dump path, never
-* switched off. A starver left to rise into triode dumps its large channel
-* charge into the output at the next edge, which swamped the starved delay.
-.subckt vco_stage vdd vss in out pgate ngate vb vbp en enb cw=5
-xps  tp   pgate vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 400 um^2 for matching, quarter of the diode
-xp1  out  in    tp   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steering pair, weak inversion, 4 um^2 for threshold offset
-xp2  vss  vbp   tp   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1  out  in    tn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2  vdd  vb    tn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns  tn   ngate vss  vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 400 um^2 for matching
-xpr  tp   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnr  tn   enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc   out  vss   sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}   $ sets 4 MHz at 2 uA with the switch gates
+.subckt vco_stage vdd vss in out ictl ngate gn gh
+xps  out ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ pull-up about I/6, never switched; half the bias unit, for half the drain area on the ring node
+xn1  out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as the dump, so tn follows the input by the fall swing
+xn2a vdd gn   ta   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ dump, sets the low level gn - Vgs
+xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ two in series, two in parallel: W/L of xn1, four times the area
+xn2c vdd gn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dense cascode, keeps the starver drain off tn
+xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ pull-down I/3 in two bias units
+xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ high clamp, body on its source like its replica
+xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ about half the node capacitance, 4 MHz at 2 uA
 .ends vco_stage
 
 * ---------------------------------------------------------------------------
-* steered starved enable NAND
+* steered enable NAND stage
 * ---------------------------------------------------------------------------
-.subckt vco_nand vdd vss in out pgate ngate vb vbp en enb cw=5
-xps  tp   pgate vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 400 um^2 for matching, quarter of the diode
-xp1  out  in    tp   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steering pair, weak inversion, 4 um^2 for threshold offset
-xp2  vss  vbp   tp   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpen out  en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1  out  in    mid  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnen mid  en    tn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2  vdd  vb    tn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns  tn   ngate vss  vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 400 um^2 for matching
-xpr  tp   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnr  tn   enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc   out  vss   sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}   $ sets 4 MHz at 2 uA with the switch gates
+.subckt vco_nand vdd vss in out ictl ngate gn gh en
+xps  out ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ as in vco_stage
+xnen out en   mid  vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ enable, millivolts of drop at I/3
+xn1  mid in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2a vdd gn   ta   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2c vdd gn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vco_nand
 
-.subckt vco vdd vss en ictl out cw=1.5
+.subckt vco vdd vss en ictl out
 
 * enable
+* While disabled the ring is held at n1 high, n2 low, n3 high, n4 low and
+* out high, the state the NAND forces. After en rises the pull-down bias has
+* about 20 pF of starver gates to charge, so the nodes park high for several
+* microseconds before the ring starts.
 xeni_p enb  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeni_n enb  en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_p ictl en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_n ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_g gn   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_h gh   en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold1 n1   en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold2 n2   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold3 n3   en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold4 n4   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold5 out  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ictl diode
-xd1 ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ W/L 16 keeps Vsg under 0.7 V at ss cold, 1600 um^2 in all
-xd2 ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xd1 ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ W/L 12 keeps Vsg under 0.7 V at ss cold, six pull-up units
+xd2 ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * nmos starver bias
-xpc ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ same unit as a starver
-xnd ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as an nmos starver
+* Bias units are identical devices, never the same W/L at another length:
+* the threshold shift between lengths changes a weak-inversion ratio by tens
+* of percent. The pull-up in the stages is the exception, see there.
+xpc1 ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ two sixths of ictl
+xpc2 ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnd1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same unit as the pull-downs
+xnd2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* steering reference
-* The pmos dump gates see vdd while disabled, so no path through the
-* steering pairs draws current.
-xvs  va   enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvp  vb   vb   va  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, so the divider draws tens of nA
-xvn  vb   vb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvr  vb   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgn vbp  en   vb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgp vbp  enb  vb  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvbp vbp  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dump gate replica
+* gn = Vsg(clamp) + Vgs(dump) at the stage current. The pmos diode sits on
+* vss with its body on its source, like the clamp on the ring node. Each
+* copy is two in series, two in parallel of the stage device, with a common
+* body, so the offset it adds to every stage is halved.
+xpr  gn   ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ one sixth of ictl, the stage current
+xrna gn   gn   ra  vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ copy of the dump
+xrnb ra   gn   m   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrnc gn   gn   rb  vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrnd rb   gn   m   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrpa rc   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ W/L of the clamp, four times its area for a quarter of its offset
+xrpb vss  vss  rc  m   sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpc rd   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpd vss  vss  rd  m   sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcg  gn   vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ holds gn against the dump gate kicks
+
+* swing reference
+* Two equal pmos diodes, each with its body on its source, split vdd in half,
+* so gh = vdd/2 sets the swing. Each diode is two long devices in series.
+xsw  sa   en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb1 sa   sa   sd  sd  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ about 0.1 uA at vdd/2 a diode; w=0.42 at this length fails the ss model check
+xhb2 sd   sa   gh  gh  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xht1 gh   gh   su  su  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xht2 su   gh   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xch  gh   vss  sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ holds gh against the clamp gate kicks
 
 * ring
-x1 vdd vss out n1  ictl ngate vb vbp en enb vco_nand  cw={cw}
-x2 vdd vss n1  n2  ictl ngate vb vbp en enb vco_stage cw={cw}
-x3 vdd vss n2  n3  ictl ngate vb vbp en enb vco_stage cw={cw}
-x4 vdd vss n3  n4  ictl ngate vb vbp en enb vco_stage cw={cw}
-x5 vdd vss n4  out ictl ngate vb vbp en enb vco_stage cw={cw}
+x1 vdd vss out n1  ictl ngate gn gh en vco_nand
+x2 vdd vss n1  n2  ictl ngate gn gh    vco_stage
+x3 vdd vss n2  n3  ictl ngate gn gh    vco_stage
+x4 vdd vss n3  n4  ictl ngate gn gh    vco_stage
+x5 vdd vss n4  out ictl ngate gn gh    vco_stage
 
 .ends vco

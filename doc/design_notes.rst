@@ -77,6 +77,76 @@ An nfet_01v8 of w = 0.42 um and l = 20 um fails the model's parameter check in
 the ss section (a negative Eta0). The buffer's current-limiting NMOS is 7.9 um
 long instead.
 
+2.4 Swing that grew with the current
+-----------------------------------
+
+In the first steered ring the swing from the clamp level to the next stage's
+threshold was one Vgs of a steering device, which grows by about n Ut for
+each factor e of current. f(I) bent with it, giving f0/f_R of -3.6 % at
+-20 C and +8.8 % at 85 C, and at ss, 1.62 V the starvers left saturation.
+Each stage now has a single threshold. The high level is a PMOS clamp whose
+gate sits at vdd/2, and the low level follows a replica stack at the stage
+current, so both levels move with ln(I) together and the swing stays near
+vdd/2 at any current.
+
+2.5 Clamp and replica on different bodies
+-----------------------------------------
+
+With the clamp's body at vdd and the replica's at its source, their ln(I)
+slopes differed and the low level sat at 0.76 V. Both now have their bodies
+tied to their sources, and the mirror units share one W and L, because a
+threshold shift between two lengths changed the weak-inversion ratios.
+
+2.6 Charge from the steering tail
+---------------------------------
+
+The node under the steering pair followed the input by an amount that
+depended on ln(I), and its charge came out of the ring node (f0 up to
++11 %). The steering device now equals the dump device, and a cascode keeps
+the large pull-down drain off that node.
+
+2.7 Fall swing that collapsed at high current
+---------------------------------------------
+
+About 5 % of the pull-down current stayed in the dump at 3 uA, which gave
++5 % of f0, until the clamp gate was raised to vdd/2. A shorter and wider
+clamp and replica then put the low level at 0.17 V at ff hot, which starved
+the cascode (f0 -24 %), so both went back to 1/1.
+
+2.8 Common replica offset
+-------------------------
+
+A single replica stack is common to all five stages, so its offset does not
+average, and sigma(K_T/K_R) was 2.8 %. Each replica device is now a 2 x 2
+array, which halves that term.
+
+2.9 Slow divider at ss_cold
+---------------------------
+
+A four-diode divider for the clamp gate ran on nanoamperes at ss, -20 C and
+had not settled 11 us after enable. Two diodes, each of two long devices,
+with a smaller decoupling capacitor, settle in time.
+
+2.10 Buffer threshold below the ring's low level
+------------------------------------------------
+
+The buffer's threshold sat near 0.65 V, and at ss_cold its regular-threshold
+input PMOS could not turn on from the 0.7 V low level of the ring, so fout
+stayed flat. The input PMOS is now low-threshold and the input NMOS stands on
+a low-threshold diode, which puts the thresholds between 1.06 and 1.26 V,
+inside every swing.
+
+2.11 Ramp-and-trip ring, not adopted
+------------------------------------
+
+A ring in which each stage ramps a MIM capacitor from 0 V with a copy of the
+control current and trips a fixed-threshold detector was also simulated. It
+started at every corner tried, but still gave f0/f_R of 1 to 4 %. The
+detector's trip lag, about 1 ns a stage, acts as a fixed delay. The
+diode-to-starver mirror ratio also fell by 1.2 % from 0.5 to 3 uA, because the
+diode and the starver sit at different Vsd. Either alone uses the whole f0
+budget at 4 MHz.
+
 3. Counter
 ==========
 
@@ -107,3 +177,11 @@ starved edges span tens of nanoseconds.
 Started from the operating point, the ring periods drift by about 0.3 % over
 the first 5 us while the ring's internal nodes settle, although the ictl nodes
 are steady within 1 us. The frequency benches skip the first 5 us.
+
+4.3 Integration error in the ring periods
+-----------------------------------------
+
+With the default trapezoidal rule at reltol 1e-3, mu came out 2e-4 below a
+run at reltol 1e-5 (about 0.12 C). Every whole-sensor deck takes Gear
+integration at reltol 1e-4 from the common include, which agrees with the
+tighter run within 4e-5.

@@ -100,11 +100,12 @@ def main():
 
     report("tail", "2 x pfet_01v8 20/2", f"{tail * 1e6:.0f} uA, twice the bias diode")
 
-    load_w, load_l = 4, 8
+    load_w, load_l = 16, 8
     vgs, gm_id_load, _, _ = lookup(tables, "nfet_01v8", load_l, tail / 2 / load_w)
     offset_load = pair_sigma("nfet_01v8", load_w, load_l) * gm_id_load / gm_id
     report("mirror load", f"nfet_01v8 {load_w}/{load_l}",
-           f"adds {offset_load * 1e3:.2f} mV to the offset, Vgs = {vgs:.2f} V")
+           f"adds {offset_load * 1e3:.2f} mV to the offset, Vgs = {vgs:.2f} V, "
+           "low enough for the input pair at VBE")
 
     second = 4 * tail / 2
     _, gm_id_out, _, _ = lookup(tables, "nfet_01v8", load_l, second / 4 / load_w)
@@ -131,19 +132,25 @@ def main():
 
     print("PTAT core")
     sigma_m = pair_sigma("pfet_01v8_lvt", 10, 20) * gm_id_m
-    report("M1, M2, M3", "pfet_01v8_lvt 10/20",
+    report("M1, M2, M3, M4", "pfet_01v8_lvt 10/20",
            f"Vsg = {vsg_m:.2f} V, gm/ID = {gm_id_m:.1f}, copy sigma {sigma_m * 100:.2f} %")
 
     # two devices in series act as one of twice the length
-    vgs_n, gm_id_n, _, _ = lookup(tables, "nfet_01v8", 20, I_PTAT / 4)
+    n_width = 8
+    vgs_n, gm_id_n, _, _ = lookup(tables, "nfet_01v8", 20, I_PTAT / n_width)
     gm_id_n *= 0.8
-    sigma_n = math.sqrt(2) * AVT["nfet_01v8"] / math.sqrt(2 * 4 * 20) * gm_id_n
-    report("N0, N_T, N_R", "2 x nfet_01v8 4/20 in series",
+    sigma_n = math.sqrt(2) * AVT["nfet_01v8"] / math.sqrt(2 * n_width * 20) * gm_id_n
+    report("N0, N_T, N_R", f"2 x nfet_01v8 {n_width}/20 in series",
            f"Vgs about {vgs_n:.2f} V, gm/ID about {gm_id_n:.1f}, copy sigma {sigma_n * 100:.2f} %")
+
+    # M1, M2 and M3 drains sit at Vgs(N0) + Vsg(cascode)
+    vsg_mc, _, gm_gds_mc, _ = lookup(tables, "pfet_01v8_lvt", 1, I_PTAT / 100)
+    report("source cascodes", "pfet_01v8_lvt 100/1",
+           f"Vsg = {vsg_mc:.2f} V, M drains at {vgs_n + vsg_mc:.2f} V, gm/gds = {gm_gds_mc:.0f}")
 
     vgs_c, _, _, _ = lookup(tables, "nfet_01v8_lvt", 1, I_PTAT / 20)
     report("cascodes", "nfet_01v8_lvt 20/1",
-           f"Vgs = {vgs_c:.2f} V in its own well, keeps M3 out of triode")
+           f"Vgs = {vgs_c:.2f} V in its own well, copy drains held at Vgs(N0)")
 
     unit = unit_resistor(1, 40)
     count_r1 = round(r1 / unit)

@@ -11,66 +11,70 @@ TABLE = pathlib.Path("build/tables/stage_delay.csv")
 STAGES = 5
 F_REF = 4e6                 # Hz at 2 uA into ictl
 I_CTL = 2e-6                # A
-MIRROR = 0.25               # starver over diode, one unit of four
+PULL_UP = 1 / 6             # pull-up over ictl, one unit of six
 MIM_CA = 2e-15              # F/um^2
 MIM_DW = 0.15               # um
+MIM_CELL = 2.0              # um, side of the capacitor in vco_stage
 AVT_PFET_LVT = 10.89e-3     # V um
-GM_OVER_I = 18.0            # 1/V, lvt pfet at W/L = 4 per unit
+GM_OVER_I = 18.0            # 1/V, lvt pfet in weak inversion
 
 
 def read_table(path=TABLE):
     rows = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            cw = float(row["cw_um"])
-            rows.setdefault(cw, []).append((float(row["istage_a"]), float(row["tpd_s"])))
+            rows.setdefault(float(row["cx_f"]), []).append(
+                (float(row["istage_a"]), float(row["swing_v"]), float(row["period_s"])))
     return rows
 
 
-def charge_per_edge(points):
-    # stage delay times current is the charge moved per edge
-    return sum(i * t for i, t in points) / len(points)
+def node_capacitance(points):
+    # every node is charged by I/6 over the swing once up and once down a
+    # period, so period = 5 C swing / istage
+    values = [i * t / (STAGES * v) for i, v, t in points]
+    return sum(values) / len(values), (max(values) - min(values)) / min(values)
 
 
 def main():
     rows = read_table()
-    i_stage = I_CTL * MIRROR
-    t_stage = 1 / (2 * STAGES * F_REF)
-    q_target = i_stage * t_stage
+    extras = sorted(rows)
+    caps = []
+    print("node capacitance")
+    for extra in extras:
+        c, spread = node_capacitance(rows[extra])
+        caps.append(c)
+        print(f"  extra {extra * 1e15:5.1f} fF: C = {c * 1e15:5.1f} fF, "
+              f"spread over current {spread * 100:.1f} %")
 
-    # charge per edge is linear in the capacitor area
-    widths = sorted(rows)
-    areas = [(w + MIM_DW) ** 2 for w in widths]
-    charges = [charge_per_edge(rows[w]) for w in widths]
-    n = len(widths)
-    mean_a = sum(areas) / n
-    mean_q = sum(charges) / n
-    slope = sum((a - mean_a) * (q - mean_q) for a, q in zip(areas, charges)) / \
-        sum((a - mean_a) ** 2 for a in areas)
-    q_parasitic = mean_q - slope * mean_a
-    area = max((q_target - q_parasitic) / slope, 0.0)
-    cw = max(math.sqrt(area) - MIM_DW, 1.0)
-    swing = slope / MIM_CA
+    # the extra capacitor adds one for one; the intercept is the cell's own node
+    n = len(extras)
+    mean_x = sum(extras) / n
+    mean_c = sum(caps) / n
+    slope = sum((x - mean_x) * (c - mean_c) for x, c in zip(extras, caps)) / \
+        sum((x - mean_x) ** 2 for x in extras)
+    c_cell = mean_c - slope * mean_x
+    c_mim = MIM_CA * (MIM_CELL + MIM_DW) ** 2
+    swing = sum(v for points in rows.values() for _, v, _ in points) / \
+        sum(len(points) for points in rows.values())
+    i_stage = I_CTL * PULL_UP
+    c_target = i_stage / (STAGES * F_REF * swing)
+    area = max((c_target - (c_cell - c_mim)) / MIM_CA, 0.0)
+    print(f"  cell node {c_cell * 1e15:.1f} fF, {c_mim * 1e15:.1f} fF of it MIM "
+          f"(w = l = {MIM_CELL:.1f} um); extra capacitor slope {slope:.2f}")
+    print(f"  mean swing {swing:.2f} V; {F_REF / 1e6:.0f} MHz at {I_CTL * 1e6:.0f} uA "
+          f"needs {c_target * 1e15:.1f} fF, MIM w = l = {math.sqrt(area) - MIM_DW:.2f} um")
 
-    print("capacitor")
-    print(f"  cw = {cw:.2f} um, {MIM_CA * (cw + MIM_DW) ** 2 * 1e15:.1f} fF: "
-          f"{q_target * 1e15:.1f} fC per edge at {i_stage * 1e6:.2f} uA for {F_REF / 1e6:.0f} MHz, "
-          f"{q_parasitic * 1e15:.1f} fC of it from the switches and wiring")
-    print(f"  effective swing per edge {swing:.2f} V")
-
-    print("starvers")
-    area_starver = 40 * 10
-    sigma_one = GM_OVER_I * AVT_PFET_LVT / math.sqrt(area_starver)
-    print(f"  pfet_01v8_lvt w=40 l=10 ({area_starver} um^2): sigma(I) {sigma_one * 100:.2f} % each, "
-          f"{sigma_one / math.sqrt(STAGES) * 100:.2f} % over the ring")
-    print("  nfet_01v8 w=20 l=20 (400 um^2): same area, lower Avt")
-
-    print("ictl diode")
-    area_diode = 2 * 80 * 10
+    print("pull-up and bias")
+    area_unit = 20 * 10
+    sigma_unit = GM_OVER_I * AVT_PFET_LVT / math.sqrt(area_unit)
+    print(f"  pfet_01v8_lvt w=20 l=10 unit ({area_unit} um^2): sigma(I) {sigma_unit * 100:.2f} %; "
+          f"pull-down bias two units")
+    area_diode = 2 * 60 * 10
     sigma_diode = GM_OVER_I * AVT_PFET_LVT / math.sqrt(area_diode)
-    print(f"  two pfet_01v8_lvt w=80 l=10 ({area_diode} um^2, W/L = 16): Vsg under 0.7 V "
-          f"at ss, 1.62 V, -20 C and 2.4 uA; sigma(I) {sigma_diode * 100:.2f} %, not averaged")
-    print(f"  mirror to each starver {MIRROR}, so the ring runs on a quarter of ictl")
+    print(f"  ictl diode two pfet_01v8_lvt w=60 l=10 ({area_diode} um^2, W/L = 12): "
+          f"sigma(I) {sigma_diode * 100:.2f} %, not averaged")
+    print(f"  each stage pulls up I/6 and steers I/3 down, so a VCO draws about "
+          f"{STAGES * 2.5 * PULL_UP + 3 * PULL_UP:.1f} x ictl beyond ictl")
 
 
 if __name__ == "__main__":
