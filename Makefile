@@ -43,7 +43,7 @@ sizes: tables
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: tables test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

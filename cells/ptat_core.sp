@@ -25,9 +25,10 @@ xm3     s3    gate  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10 l=20 nf=1 ad=2
 xm4     ncas  gate  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode line current
 
 * drain cascodes
-* M3 sees the diode stack and M1, M2 see VBE, so without these their output
-* conductances part as vdd moves. The M3 cascode is a diode onto nd, which
-* holds all three drains at one voltage, Vgs(N0) + Vsg, at every supply.
+* Without them M3 drains into the diode stack and M1, M2 into VBE, and the
+* unequal output conductances pull the copy apart as vdd moves. The M3
+* cascode is a diode onto nd whose gate line holds all three drains at one
+* voltage, Vgs(N0) + Vsg, at every supply.
 xmc1    e1    nd    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ isolated well, 0.01 uA/um for M headroom at ss_cold
 xmc2    x     nd    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 xmc3    nd    nd    s3    s3    sky130_fd_pr__pfet_01v8_lvt  w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -44,7 +45,7 @@ xn0b    n0m   nd    vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 nf=1 ad=2.
 
 * cascode line, diode and cascode replica
 xnc0    ncas  ncas  nb    nb    sky130_fd_pr__nfet_01v8_lvt  w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ isolated well, no body effect
-xnba    nb    nb    nbm   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnba    nb    nb    nbm   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as N0
 xnbb    nbm   nb    vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * temperature copy

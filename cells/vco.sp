@@ -95,10 +95,10 @@ xcg  gn   vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ holds gn against the dump 
 * Two equal pmos diodes, each with its body on its source, split vdd in half,
 * so gh = vdd/2 sets the swing. Each diode is two long devices in series.
 xsw  sa   en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb1 sa   sa   sd  sd  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ about 0.1 uA at vdd/2 a diode; w=0.42 at this length fails the ss model check
-xhb2 sd   sa   gh  gh  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xht1 gh   gh   su  su  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xht2 su   gh   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xhb1 sa   sa   sd  sd  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 0.2 uA at vdd/2 a diode; narrower at this length fails the ss and ff model checks
+xhb2 sd   sa   gh  gh  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xht1 gh   gh   su  su  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xht2 su   gh   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch  gh   vss  sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ holds gh against the clamp gate kicks
 
 * ring

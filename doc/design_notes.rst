@@ -50,6 +50,36 @@ A 0 V meter in series with the large diode read a steady 17 % error in
 transient with trapezoidal integration. Transient current measurements use
 Gear integration.
 
+1.6 PTAT copy that moved with the supply
+----------------------------------------
+
+The current ratio of the front end moved by 0.0014 from 1.62 to 1.98 V at tt
+(about 0.85 C) and by up to 0.0031 at other points. M1 and M2 stayed within
+0.02 %, while M3 moved 0.57 %, because its drain sat on the NMOS diode stack
+with only 0.39 V of Vsd at 1.62 V, close to saturation, where M1 and M2 had
+about 1.0 V. M1, M2 and M3 now each have a PMOS drain cascode. M3's cascode is
+a diode onto the NMOS diode and drives the other two, so all three drains sit
+at one voltage at every supply. The NMOS cascode line comes from a fourth
+copy, M4.
+
+1.7 Source devices in triode under the new cascodes
+---------------------------------------------------
+
+With 40/2 cascodes and 4/20 NMOS diodes, M1 to M3 kept only 0.17 V of Vsd at
+ss, -20 C, and a 1 mV difference of their drains still moved the ratio by
+0.0005. The NMOS diode and copies went to 8/20, which lowers the diode node
+from 0.83 to 0.75 V, and the cascodes to 100/1, which lowers their Vsg from
+0.61 to 0.52 V. M1 to M3 now keep 0.35 V.
+
+1.8 A1 input pair in triode at ff_hot
+-------------------------------------
+
+At ff, 85 C, VBE is near 0.5 V while the mirror load took 0.70 V of Vgs, so
+the input pair kept 0.13 V of Vsd and the first stage gained about 6. The
+output swing that follows vdd then showed up as an offset that moved from
+149 to 404 uV across the supply. The mirror load and the second-stage NMOS
+are now 16/8, at the same density as before, which keeps the pair saturated.
+
 2. Oscillators
 ==============
 
@@ -146,6 +176,14 @@ detector's trip lag, about 1 ns a stage, acts as a fixed delay. The
 diode-to-starver mirror ratio also fell by 1.2 % from 0.5 to 3 uA, because the
 diode and the starver sit at different Vsd. Either alone uses the whole f0
 budget at 4 MHz.
+
+2.12 Model check failure of the clamp divider
+---------------------------------------------
+
+The divider that sets the clamp gate used pfet_01v8_lvt of w = 0.55 um and
+l = 20 um, which fails the model's parameter check in the ff section (a
+negative Pclm) and stops ngspice. The four devices are 1 um wide, which keeps
+the divider at vdd/2.
 
 3. Counter
 ==========

@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers who took part in neither
 the plan nor the design. The table below keeps every failing case that they
 showed, with its fix and the bench or run that covers it. Numbers in the first
 column follow the review. R1 to R3 are the cases of a second review of the
-plan, which read the plan and the specification without simulation.
+plan, which read the plan and the specification without simulation. W1 to W3
+were found by simulation while the blocks were designed.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +126,30 @@ plan, which read the plan and the specification without simulation.
        from the operating point in the same bench. The same-window figure is
        kept as a diagnostic of the counter.
      - ``convert.code_error_lsb`` against ``convert.code_error_window_lsb``
+   * - W1
+     - A starved stage switches where its input device can carry the
+       starving current, a threshold that moves with ln(I). In the first
+       ring f0/f_R ran from -3.6 % to +8.8 % at tt, and the reading moved
+       53.6 C from 1.62 to 1.98 V.
+     - serious
+     - A single threshold, with the high level clamped at vdd/2 and the low
+       level following a replica at the stage current. f0/f_R is now under
+       0.7 % at tt and up to 3.4 % at ss, 1.62 V, -20 C, which still misses
+       the 0.1 % of the plan, so the row stays open.
+     - ``vco_f0_cold``, ``vco_f0_room``, ``vco_f0_hot`` rows; ``supply`` row
+   * - W2
+     - sigma(K_T/K_R) is 2.05 % over 12 mismatch samples at tt, against the
+       0.8 % of the plan. The replica and the ictl diode are common to all
+       five stages, so their offsets do not average.
+     - serious
+     - Open. Larger common devices, or the swap of VCO roles between half
+       windows of the plan, are the next steps.
+     - ``vco_mismatch`` bench, 12 samples at tt; ``untrimmed`` row
+   * - W3
+     - M3 drained into the NMOS diode stack with 0.39 V of Vsd at 1.62 V while
+       M1 and M2 had 1.0 V, so the PTAT copy moved 0.57 % with the supply
+       and the front end's current ratio moved 0.0014 (0.85 C) at tt.
+     - serious
+     - Drain cascodes on M1, M2 and M3 that hold their drains at one voltage.
+       The ratio now moves under 0.0002 at every corner and temperature.
+     - ``front_end_supply_change`` row at -20, 27 and 85 C

@@ -4,6 +4,8 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from picket import post, reading  # noqa: E402
+
+WORKERS = 4
 
 TEMPLATE = '''# ---------------------------------------------------------------------------
 # reading_constants.py   reading curve of the typical corner
@@ -27,15 +31,24 @@ CURVATURE = {curvature:.6e}
 '''
 
 
-def simulate(folder):
+def simulate_one(folder, temperature):
+    """One temperature of the trim deck in a run folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "trim.sp"
-    text = (ROOT / "benches/trim.sp").read_text().replace(".include sensor.inc", f".include {ROOT}/benches/sensor.inc")
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = (ROOT / "benches/trim.sp").read_text()
+    text = text.replace(".include sensor.inc", f".include {ROOT}/benches/sensor.inc")
+    text = re.sub(r"(?m)^foreach temperature .*$", f"foreach temperature {temperature:g}", text)
+    (folder / "trim.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout:
-        raise SystemExit(f"ngspice failed; see {folder / 'trim.log'}")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)", done.stdout):
+        raise SystemExit(f"ngspice failed at {temperature:g} C; see {folder / 'trim.log'}")
+    return folder / f"mu_{temperature:g}.txt"
+
+
+def simulate(folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {temperature: pool.submit(simulate_one, folder / f"t{temperature:g}", temperature) for temperature in post.TRIM_TEMPERATURES}
+        return {temperature: job.result() for temperature, job in jobs.items()}
 
 
 def fit(temperatures, mus):
@@ -54,9 +67,11 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="read the waveform files already in the folder")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    if not args.reuse:
-        simulate(folder)
-    mus = [post.mu_from_file(folder / f"mu_{temperature:g}.txt") for temperature in post.TRIM_TEMPERATURES]
+    if args.reuse:
+        files = {temperature: folder / f"t{temperature:g}" / f"mu_{temperature:g}.txt" for temperature in post.TRIM_TEMPERATURES}
+    else:
+        files = simulate(folder)
+    mus = [post.mu_from_file(files[temperature]) for temperature in post.TRIM_TEMPERATURES]
     curve = fit(post.TRIM_TEMPERATURES, mus)
     for temperature, mu in zip(post.TRIM_TEMPERATURES, mus):
         print(f"{temperature:6g} C  mu {mu:.6f}  reads {curve.temperature(reading.code_from_mu(mu)):8.3f} C")
