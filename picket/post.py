@@ -34,6 +34,15 @@ def threshold(value):
     return 0.5 * (float(np.max(value)) + float(np.min(value)))
 
 
+def span_threshold(record, start, stop):
+    """Mid-swing of a ring node between start and stop, away from any reset to the rails."""
+    time, value = record
+    inside = value[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"the record holds no samples between {start:g} and {stop:g} s")
+    return threshold(inside)
+
+
 def mu_from_file(path):
     """mu = f_T/f_R after the start-up periods, from a wrdata file of one ring node of each VCO."""
     signal, reference = measure.read_wrdata(path, 2)
@@ -135,8 +144,8 @@ def convert(folder):
     volts = float(np.median(records[16][1]))
     time, current = records[17]
 
-    level = threshold(ring_r[1][ring_r[0] >= SKIP_S])
-    mu = measure.ratio(ring_t, ring_r, level, start=SKIP_S, stop=CONVERT_FREQUENCY_STOP_S)
+    mu = measure.ratio(ring_t, ring_r, span_threshold(ring_r, SKIP_S, CONVERT_FREQUENCY_STOP_S),
+                       start=SKIP_S, stop=CONVERT_FREQUENCY_STOP_S)
 
     opened = measure.edges(*window, volts / 2, rising=True)
     closed = measure.edges(*window, volts / 2, rising=False)
@@ -147,7 +156,7 @@ def convert(folder):
     if done[1][-1] < volts / 2:
         raise measure.MeasureError("done is low at the end of the run, so the conversion never finished")
     code = sum(1 << (11 - index) for index, (_, value) in enumerate(bits) if value[-1] > volts / 2)
-    mu_window = measure.ratio(ring_t, ring_r, level, start=opened[0], stop=closed[0])
+    mu_window = measure.ratio(ring_t, ring_r, span_threshold(ring_r, opened[0], closed[0]), start=opened[0], stop=closed[0])
 
     inside = (time >= opened[0]) & (time <= closed[0])
     power = -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * volts

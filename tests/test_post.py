@@ -113,10 +113,13 @@ def test_garbled_file_fails(tmp_path, capsys):
 # Whole-circuit conversion
 # ---------------------------------------------------------------------------
 
-def write_conversion(path, mu, code, done=True, window=(60e-6, 92e-6), current_ua=50.0):
+def write_conversion(path, mu, code, done=True, window=(60e-6, 92e-6), current_ua=50.0, low=0.0):
+    """A conversion record; the rings swing from low to 1.8 V and sit at 0 V while en is low."""
     time = np.linspace(0, 100e-6, 40001)
-    ring_r = 0.9 + 0.9 * np.sin(2 * math.pi * time / 250e-9)
-    ring_t = 0.9 + 0.9 * np.sin(2 * math.pi * time * mu / 250e-9)
+    middle, half = (low + 1.8) / 2, (1.8 - low) / 2
+    held = (time > 12e-6) & (time < 13e-6)
+    ring_r = np.where(held, 0.0, middle + half * np.sin(2 * math.pi * time / 250e-9))
+    ring_t = np.where(held, 0.0, middle + half * np.sin(2 * math.pi * time * mu / 250e-9))
     gate = np.where((time > window[0]) & (time < window[1]), 1.8, 0.0) if window else np.zeros_like(time)
     finished = np.where(time > 95e-6, 1.8, 0.0) if done else np.zeros_like(time)
     bits = [np.full_like(time, 1.8 if code >> (11 - index) & 1 else 0.0) for index in range(12)]
@@ -138,6 +141,14 @@ def test_conversion_error_both_ways(tmp_path, capsys):
     write_conversion(tmp_path / "convert.txt", 0.52, 66)
     assert post.main(["convert", "--dir", str(tmp_path)]) == 0
     assert figures(capsys)["code_error_lsb"] == pytest.approx(128 * 0.52 - 66, abs=0.01)
+
+
+def test_conversion_with_raised_low_level(tmp_path, capsys):
+    write_conversion(tmp_path / "convert.txt", 0.52, 67, low=0.95)
+    assert post.main(["convert", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["mu"] == pytest.approx(0.52, rel=1e-3)
+    assert found["mu_window"] == pytest.approx(0.52, rel=1e-3)
 
 
 def test_conversion_code_bits_are_not_reversed(tmp_path, capsys):
