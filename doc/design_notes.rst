@@ -223,3 +223,13 @@ With the default trapezoidal rule at reltol 1e-3, mu came out 2e-4 below a
 run at reltol 1e-5 (about 0.12 C). Every whole-sensor deck takes Gear
 integration at reltol 1e-4 from the common include, which agrees with the
 tighter run within 4e-5.
+
+4.4 Threshold taken across the reset
+------------------------------------
+
+The conversion figures first took their edge threshold from the whole record
+after 5 us, which includes the microsecond in which en is low and the ring
+nodes are pulled to the rails. At ss_cold the node dipped to -0.30 V at that
+reset, which put the threshold at 0.58 V, below the ring's low level of
+0.68 V, so the reference ring showed no edges and the row had no value. Each threshold is now the mid-swing of its own span, the frequency
+span or the window.

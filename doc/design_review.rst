@@ -31,7 +31,9 @@ were found by simulation while the blocks were designed.
      - serious
      - Q1 is 10 units and Q2 80 units, near 0.1 uA each. alpha is set from the
        simulated VBE.
-     - ``pnp_pair`` deck (VBE and slope at -20, 27, 85 C); trim bench slope
+     - ``pnp_pair`` deck: VBE of 0.717, 0.619 and 0.494 V at -20, 27 and
+       85 C and a slope of 1/594 per C (``signoff sim signoff/picket_therm.toml
+       pnp_pair --corner tt``, schematic); trim bench slope
    * - 2
      - Uncascoded copies N_T and N_R see 0.36 V more Vds at 1.98 V than at
        1.62 V, which moves the copy ratio 0.9 to 2.5 % (1.3 to 3.8 C).
@@ -51,7 +53,7 @@ were found by simulation while the blocks were designed.
      - About 400 um^2 per diode and starver, for sigma(K_T/K_R) of 0.8 % or
        less. Swapping the VCO roles between half windows is the next step if
        the untrimmed row misses.
-     - ``untrimmed`` row (10 seeds a corner); ``vco_mismatch`` deck
+     - ``untrimmed`` row (10 seeds a corner); ``vco_mismatch`` deck, see W2
    * - 5
      - M5 with its body at vss needs about 1.45 V of gate at ss_cold, at the
        edge of the A2 output swing.
