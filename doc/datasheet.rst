@@ -235,6 +235,9 @@ The analog power at ff_hot, 1.98 V and 85 C is 149.3 uW in the same
 conversion bench. The logic draws no current in co-simulation, so the counter's power is
 left to its flow estimate, which is not run yet.
 
+The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
+bench of the earlier run.
+
 .. image:: mu_vs_temperature.png
 
 .. image:: trim_error.png
