@@ -47,8 +47,7 @@ def mu_from_file(path):
     """mu = f_T/f_R after the start-up periods, from a wrdata file of one ring node of each VCO."""
     signal, reference = measure.read_wrdata(path, 2)
     start = signal[0][0] + SKIP_S
-    level = threshold(reference[1][reference[0] >= start])
-    return measure.ratio(signal, reference, level, start=start)
+    return measure.ratio(signal, reference, span_threshold(reference, start, reference[0][-1]), start=start)
 
 
 def temperature_name(temperature):
