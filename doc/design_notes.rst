@@ -233,3 +233,34 @@ nodes are pulled to the rails. At ss_cold the node dipped to -0.30 V at that
 reset, which put the threshold at 0.58 V, below the ring's low level of
 0.68 V, so the reference ring showed no edges and the row had no value. Each threshold is now the mid-swing of its own span, the frequency
 span or the window.
+
+4.5 File names in a control loop
+--------------------------------
+
+``wrdata mu_$temperature.txt`` made ngspice look for a variable named
+``temperature.txt``, so the first trim run wrote no files. The decks write
+``mu_{$temperature}.txt``, whose braces end the name.
+
+4.6 A second analysis with the counter
+--------------------------------------
+
+A second transient after ``alterparam`` and ``reset`` lost the counter image
+(d_cosim reported zero co-simulator inputs), so the frequency reference could
+not be a second run of the conversion deck. It is the first 12 us of the same
+transient instead, with en high from the operating point, after which en
+falls and rises for the conversion.
+
+4.7 Signed f0 against a lone maximum
+------------------------------------
+
+The f(I) deck printed f0/f_R with its sign, and a negative value such as
+-0.0066 at 85 C would meet a maximum by its sign alone, which the sign-off
+tool refused. The deck prints the magnitude.
+
+4.8 Fixed seed in the mismatch deck
+-----------------------------------
+
+The VCO-pair mismatch deck carried ``.option seed=1`` for hand runs, which
+could override the seed that each sign-off sample draws and give every sample
+the same draw. The line is gone, and samples come from ``signoff sim
+--samples``.

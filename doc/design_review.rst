@@ -131,13 +131,15 @@ were found by simulation while the blocks were designed.
    * - W1
      - A starved stage switches where its input device can carry the
        starving current, a threshold that moves with ln(I). In the first
-       ring f0/f_R ran from -3.6 % to +8.8 % at tt, and the reading moved
-       53.6 C from 1.62 to 1.98 V.
+       ring f0/f_R ran from -3.6 % to +8.8 % at tt (hand runs of the
+       ``vco_fi`` deck), and the reading moved 53.6 C from 1.62 to 1.98 V
+       (``signoff sim`` of the ``supply`` bench at tt), both schematic.
      - serious
      - A single threshold, with the high level clamped at vdd/2 and the low
-       level following a replica at the stage current. f0/f_R is now under
-       0.7 % at tt and up to 3.4 % at ss, 1.62 V, -20 C, which still misses
-       the 0.1 % of the plan, so the row stays open.
+       level following a replica at the stage current. In the full sign-off
+       run f0/f_R is at most 0.66 % at tt and 3.2 % at ss_cold, -20 C
+       (schematic), which still misses the 0.1 % of the plan, so the rows
+       stay open.
      - ``vco_f0_cold``, ``vco_f0_room``, ``vco_f0_hot`` rows; ``supply`` row
    * - W2
      - sigma(K_T/K_R) is 2.05 % over 12 mismatch samples at tt, against the

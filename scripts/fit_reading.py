@@ -36,7 +36,9 @@ def simulate_one(folder, temperature):
     folder.mkdir(parents=True, exist_ok=True)
     text = (ROOT / "benches/trim.sp").read_text()
     text = text.replace(".include sensor.inc", f".include {ROOT}/benches/sensor.inc")
-    text = re.sub(r"(?m)^foreach temperature .*$", f"foreach temperature {temperature:g}", text)
+    text, found = re.subn(r"(?m)^foreach temperature .*$", f"foreach temperature {temperature:g}", text)
+    if found != 1:
+        raise SystemExit(f"benches/trim.sp has {found} temperature loops, not one")
     (folder / "trim.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)

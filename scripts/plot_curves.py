@@ -25,6 +25,16 @@ def corner_mus(run, corner):
     return [post.mu_from_file(folder / f"mu_{temperature:g}.txt") for temperature in post.TRIM_TEMPERATURES]
 
 
+def finish(figure, axis, label, title, path):
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel(label)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot mu and the trimmed error against temperature.")
     parser.add_argument("run", help="output folder of a sign-off run, such as build/signoff/picket_therm")
@@ -38,26 +48,14 @@ def main(argv=None):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, mus in results.items():
         axis.plot(temperatures, mus, marker="o", label=corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("mu = f_T / f_R")
-    axis.set_title("mu from the VCO frequencies, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(Path(args.out) / "mu_vs_temperature.png")
+    finish(figure, axis, "mu = f_T / f_R", "mu from the VCO frequencies, schematic", Path(args.out) / "mu_vs_temperature.png")
 
     # error after one-point trim
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, mus in results.items():
         axis.plot(temperatures, reading.errors(curve, temperatures, mus, trimmed=True), marker="o", label=corner)
     axis.axhspan(-3.0, 3.0, color="green", alpha=0.08)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("error after trim (C)")
-    axis.set_title("error after one-point trim at 27 C, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(Path(args.out) / "trim_error.png")
+    finish(figure, axis, "error after trim (C)", "error after one-point trim at 27 C, schematic", Path(args.out) / "trim_error.png")
 
 
 if __name__ == "__main__":
