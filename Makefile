@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables sizes test check convert clean
+.PHONY: all rtl tables sizes test check convert crossings pulling clean
 
 all: rtl
 
@@ -21,7 +21,7 @@ rtl: build/rtl/picket_counter_w7.vvp
 
 build/rtl/picket_counter_w7.vvp: rtl/picket_counter.sv tests/rtl/picket_counter_probe.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -P picket_counter_probe.WINDOW_LOG2=7 -s picket_counter_probe -o $@ $^
+	$(IVERILOG) -g2012 -P picket_counter_probe.WINDOW_LOG2=7 -P picket_counter_probe.SETTLE=16 -s picket_counter_probe -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -52,5 +52,26 @@ check: tables test
 convert: rtl
 	$(SIGNOFF) sim signoff/picket_therm.toml convert --corner tt
 
+# ---------------------------------------------------------------------------
+# Runs too long for CI, recorded in the datasheet
+# ---------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+pulling:
+	$(SIGNOFF) sim signoff/picket_therm.toml pulling --corner tt --out build/pulling
+
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+.PHONY: gds
+
+gds: build/gds/picket_core.gds
+
+build/gds/picket_core.gds: $(wildcard layout/*.py) $(wildcard cells/*.sp)
+	$(PYTHON) layout/core.py $@

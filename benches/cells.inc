@@ -4,8 +4,8 @@
 * The sign-off tool supplies the kit's models and cells itself and drops
 * these lines where it has its own copy.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .include ../cells/bias.sp
 .include ../cells/pnp_pair.sp
@@ -13,9 +13,12 @@
 .include ../cells/ptat_core.sp
 .include ../cells/ctat_core.sp
 .include ../cells/vco.sp
+.include ../cells/ictl_split.sp
+.include ../cells/picket_core.sp
 .include ../cells/level_buffer.sp
 .include ../cells/picket_analog.sp
 
-* Gear at reltol 1e-4 puts ring periods within 0.01 % of a run at 1e-5,
-* where the default trapezoidal rule leaves mu 2e-4 low.
-.option method=gear reltol=1e-4
+* Gear at reltol 1e-3 with a 2 ns step keeps mu within 5e-5 of a run at 1 ns
+* and reltol 1e-4 (ss_cold, -20 C) at a third of its cost. A 2 ns step at
+* reltol 1e-4 left mu 2e-4 high.
+.option method=gear reltol=1e-3

@@ -27,13 +27,13 @@ vclk   clk_src  0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_src  clk_in  300
 xclk   clk_in   0 0 vdig vdig  clk     sky130_fd_sc_hd__buf_2
 
-* en is high from the operating point until 12 us, which gives the frequency
-* reference of the same circuit, then low for ten clock cycles, which resets
-* the counter, and high again from 13 us for the conversion itself.
-ven    en_src   0  pwl(0 {vdd} 12u {vdd} 12.002u 0 13u 0 13.002u {vdd})
+* The analog blocks are enabled from the operating point, which the start-up
+* bench covers apart, so the rings settle while the counter is held in reset.
+* The counter's en is low for the first ten clock cycles.
+ven    en_src   0  pwl(0 0 1u 0 1.002u {vdd})
 ren    en_src   en_in   300
 xen    en_in    0 0 vdig vdig  en      sky130_fd_sc_hd__buf_2
-xen_a  en_in    0 0 vdig vdig  en_a    sky130_fd_sc_hd__buf_2
+xen_a  vdig     0 0 vdig vdig  en_a    sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * Analog top
@@ -41,9 +41,9 @@ xen_a  en_in    0 0 vdig vdig  en_a    sky130_fd_sc_hd__buf_2
 
 xdut  vdd 0 en_a fout_t fout_r ptat ptat ctat ctat  picket_analog
 
-* Each ring starts from its operating point, a balanced state, so one ring
-* node is held low during the operating point and released at time zero.
-.ic v(xdut.xvco_t.n1)=0 v(xdut.xvco_r.n1)=0
+* Each ring starts from its operating point, a balanced state, so its output
+* is held low during the operating point and released at time zero.
+.ic v(xdut.ring_t)=0 v(xdut.ring_r)=0
 
 xbuf_t  fout_t  0 0 vdig vdig  fout_t_dig  sky130_fd_sc_hd__buf_2
 xbuf_r  fout_r  0 0 vdig vdig  fout_r_dig  sky130_fd_sc_hd__buf_2
@@ -51,8 +51,9 @@ xbuf_r  fout_r  0 0 vdig vdig  fout_r_dig  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Counter
 * ---------------------------------------------------------------------------
-* The image is built with WINDOW_LOG2 = 7 and carries the window gate as a
-* last output for the power measurement. trim is held at 0.
+* The image is built with WINDOW_LOG2 = 7 and SETTLE = 16 clock cycles, and
+* carries the window gate as a last output for the power measurement. trim
+* is held at 0.
 
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd})
@@ -96,11 +97,11 @@ xload_d  done    0 0 vdig vdig  load_d  sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(xdut.xvco_t.n2) v(xdut.xvco_r.n2) v(window) v(done)
+save v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
-tran 1n 115u
-wrdata convert.txt v(xdut.xvco_t.n2) v(xdut.xvco_r.n2) v(window) v(done)
+tran 2n 44u
+wrdata convert.txt v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
 .endc

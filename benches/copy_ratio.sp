@@ -3,7 +3,7 @@ PTAT copy ratio against drain voltage and supply
 * copy_ratio.sp   N_T:N_R ratio over ictl voltage and supply
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.sp
 .include ../cells/pnp_pair.sp
 .include ../cells/opamp.sp

@@ -6,12 +6,14 @@ CTAT follower headroom
 * supplies. A hand run with the lines below gives ss models at the deck's
 * supply and temperature.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../cells/bias.sp
 .include ../cells/pnp_pair.sp
 .include ../cells/opamp.sp
 .include ../cells/ptat_core.sp
 .include ../cells/ctat_core.sp
+.include ../cells/vco.sp
+.include ../cells/ictl_split.sp
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}
@@ -25,15 +27,10 @@ xptat vdd 0 en ptat_gate x e1 e2 ictl_t ictl_r ptat_core
 xamp2 vdd 0 en ib2 e1 fb ctat_gate opamp
 xctat vdd 0 en ctat_gate fb ictl_r ctat_core
 
-* VCO input diodes
-xdiode_t1 ictl_t ictl_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_t2 ictl_t ictl_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_t3 ictl_t ictl_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_t4 ictl_t ictl_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_r1 ictl_r ictl_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_r2 ictl_r ictl_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_r3 ictl_r ictl_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_r4 ictl_r ictl_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* VCO loads, the reference with its split diode
+xvco_t  vdd 0 en ictl_t ring_t vco
+xvco_r  vdd 0 en ictl_r ring_r vco
+xsplit  vdd 0 en ictl_r ictl_split
 
 .control
 set num_threads=1

@@ -26,6 +26,7 @@ vmeter_t ictl_tv ictl_t 0
 vmeter_r ictl_rv ictl_r 0
 xvco_t vdd 0 en ictl_tv ring_t                    vco
 xvco_r vdd 0 en ictl_rv ring_r                    vco
+xsplit vdd 0 en ictl_rv                           ictl_split
 xbuf_t vdd 0 ring_t fout_t                        level_buffer
 xbuf_r vdd 0 ring_r fout_r                        level_buffer
 xload_t fout_t 0 0 vdd vdd sense_t sky130_fd_sc_hd__buf_2

@@ -3,12 +3,14 @@ pnp pair VBE and dVBE over temperature
 * pnp_pair.sp   VBE, dVBE and the implied slope of mu
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/pnp_pair.sp
 .param vdd=1.8
 
-i1   0 e1 1u
-i2   0 e2 1u
+* emitter currents from the supply, as the PTAT sources give them
+vsupply vdd 0 {vdd}
+i1   vdd e1 1u
+i2   vdd e2 1u
 xdut e1 e2 0 pnp_pair
 
 .control

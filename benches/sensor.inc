@@ -14,6 +14,6 @@ xsensor vdd 0 en fout_t fout_r ptat ptat ctat ctat picket_analog
 xload_t fout_t 0 0 vdd vdd sense_t sky130_fd_sc_hd__buf_2
 xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 
-* Each ring starts from its operating point, which is a balanced state, so one
-* ring node is held low during the operating point and released at time zero.
-.ic v(xsensor.xvco_t.n1)=0 v(xsensor.xvco_r.n1)=0
+* Each ring starts from its operating point, which is a balanced state, so its
+* output is held low during the operating point and released at time zero.
+.ic v(xsensor.ring_t)=0 v(xsensor.ring_r)=0

@@ -4,14 +4,14 @@ picket-therm supply bench
 * ---------------------------------------------------------------------------
 
 .include sensor.inc
-.save v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+.save v(xsensor.ring_t) v(xsensor.ring_r)
 
 .control
 set num_threads=1
 foreach volts 1.62 1.98
   alter vsupply dc=$volts
-  tran 1n 12u
-  wrdata mu_{$volts}.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+  tran 2n 7u
+  wrdata mu_{$volts}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc
 

@@ -4,14 +4,14 @@ picket-therm untrimmed bench
 * ---------------------------------------------------------------------------
 
 .include sensor.inc
-.save v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+.save v(xsensor.ring_t) v(xsensor.ring_r)
 
 .control
 set num_threads=1
 foreach temperature -20 27 85
   option temp=$temperature
-  tran 1n 12u
-  wrdata mu_{$temperature}.txt v(xsensor.xvco_t.n2) v(xsensor.xvco_r.n2)
+  tran 2n 7u
+  wrdata mu_{$temperature}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc
 

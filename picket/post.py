@@ -12,18 +12,19 @@ import numpy as np
 
 from picket import measure, reading
 
-# The rings settle inside about 5 us after the kick, and the loops before that.
-SKIP_S = 5e-6
+# Ring periods settle within 3e-4 two microseconds after the kick, at every
+# corner; the loops start settled from the operating point.
+SKIP_S = 2e-6
+REFERENCE_SPLIT = 2
 TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
 UNTRIMMED_TEMPERATURES = (-20, 27, 85)
 SUPPLIES = ("1.62", "1.98")
 SETTLE_TOLERANCE = 0.01
 RAMP_END_S = 100e-6
-ENABLE_LOW_S = 150e-6
-ENABLE_AT_S = 155e-6
+ENABLE_LOW_S = 136e-6
+ENABLE_AT_S = 138e-6
 CONVERT_WINDOW = 128
-CONVERT_FREQUENCY_STOP_S = 12e-6
-CONVERT_ENABLE_S = 13e-6
+CONVERT_ENABLE_S = 1e-6
 
 
 # ---------------------------------------------------------------------------
@@ -43,11 +44,16 @@ def span_threshold(record, start, stop):
     return threshold(inside)
 
 
+def mu_from_rings(ring_t, ring_r, start, stop=None):
+    """mu = f_T/(2 f_R), because the reference ring runs on half of I_R."""
+    high = ring_r[0][-1] if stop is None else stop
+    return measure.ratio(ring_t, ring_r, span_threshold(ring_r, start, high), start=start, stop=stop) / REFERENCE_SPLIT
+
+
 def mu_from_file(path):
-    """mu = f_T/f_R after the start-up periods, from a wrdata file of one ring node of each VCO."""
+    """mu after the start-up periods, from a wrdata file of the two ring outputs."""
     signal, reference = measure.read_wrdata(path, 2)
-    start = signal[0][0] + SKIP_S
-    return measure.ratio(signal, reference, span_threshold(reference, start, reference[0][-1]), start=start)
+    return mu_from_rings(signal, reference, signal[0][0] + SKIP_S)
 
 
 def temperature_name(temperature):
@@ -100,7 +106,27 @@ def supply(folder):
     print_figure("shift_c", abs(readings[1] - readings[0]))
 
 
-def loop(folder):
+def pulling(folder):
+    """Rate ratio of the two rings over the whole run and in each third, and the slips between them."""
+    ring_t, ring_r = measure.read_wrdata(folder / "pulling.txt", 2)
+    start, stop = SKIP_S, ring_r[0][-1]
+    whole = mu_from_rings(ring_t, ring_r, start) * REFERENCE_SPLIT
+    print_figure("ratio", whole)
+    third = (stop - start) / 3
+    for index in range(3):
+        low = start + index * third
+        print_figure(f"ratio_{index + 1}", mu_from_rings(ring_t, ring_r, low, low + third) * REFERENCE_SPLIT)
+    threshold = span_threshold(ring_r, start, stop)
+    edges_t = measure.edges(*ring_t, threshold)
+    edges_r = measure.edges(*ring_r, threshold)
+    counted_t = np.count_nonzero((edges_t >= start) & (edges_t <= stop))
+    counted_r = np.count_nonzero((edges_r >= start) & (edges_r <= stop))
+    print_figure("slips", abs(counted_t - counted_r))
+
+
+def loop_margins(folder):
+    """Phase margin of the PTAT and the CTAT loop from the two runs of each probe."""
+    margins = {}
     for name in ("ptat", "ctat"):
         runs = []
         for run in ("voltage", "current"):
@@ -110,8 +136,20 @@ def loop(folder):
                 raise measure.MeasureError(f"loop_{name}_{run}.txt holds vectors on different frequencies")
             parts = [records[2 * index][1] + 1j * records[2 * index + 1][1] for index in range(3)]
             runs.append(parts)
-        gain = measure.tian_loop_gain(*runs)
-        print_figure(f"pm_{name}_deg", measure.phase_margin(frequency_hz, gain))
+        margins[name] = measure.phase_margin(frequency_hz, measure.tian_loop_gain(*runs))
+    return margins
+
+
+def loop(folder):
+    for name, margin in loop_margins(folder).items():
+        print_figure(f"pm_{name}_deg", margin)
+
+
+def core_loop(folder):
+    margins = loop_margins(folder)
+    for name, margin in margins.items():
+        print_figure(f"pm_{name}_deg", margin)
+    print_figure("pm_deg", min(margins.values()))
 
 
 def startup(folder):
@@ -129,13 +167,12 @@ def startup(folder):
 
 
 def convert(folder):
-    """Code of one whole-circuit conversion against 128 mu from the frequency span of the same run.
+    """Code of one whole-circuit conversion against 128 mu from the rings of the same run.
 
-    The sensor runs from its operating point with en high until 12 us, which
-    is the frequency measurement. en then falls and rises at 13 us, and the
-    counter converts. The file holds a ring node of each VCO, the window
-    gate, done, the code from its top bit down, the supply voltage and the
-    supply current.
+    The analog blocks run from the operating point, and mu is taken from
+    every settled period of the run. The counter's en rises at 1 us. The file
+    holds both ring outputs, the window gate, done, the code from its top bit
+    down, the supply voltage and the supply current.
     """
     records = measure.read_wrdata(folder / "convert.txt", 18)
     ring_t, ring_r, window, done = records[:4]
@@ -143,8 +180,7 @@ def convert(folder):
     volts = float(np.median(records[16][1]))
     time, current = records[17]
 
-    mu = measure.ratio(ring_t, ring_r, span_threshold(ring_r, SKIP_S, CONVERT_FREQUENCY_STOP_S),
-                       start=SKIP_S, stop=CONVERT_FREQUENCY_STOP_S)
+    mu = mu_from_rings(ring_t, ring_r, SKIP_S)
 
     opened = measure.edges(*window, volts / 2, rising=True)
     closed = measure.edges(*window, volts / 2, rising=False)
@@ -155,7 +191,7 @@ def convert(folder):
     if done[1][-1] < volts / 2:
         raise measure.MeasureError("done is low at the end of the run, so the conversion never finished")
     code = sum(1 << (11 - index) for index, (_, value) in enumerate(bits) if value[-1] > volts / 2)
-    mu_window = measure.ratio(ring_t, ring_r, span_threshold(ring_r, opened[0], closed[0]), start=opened[0], stop=closed[0])
+    mu_window = mu_from_rings(ring_t, ring_r, opened[0], closed[0])
 
     inside = (time >= opened[0]) & (time <= closed[0])
     power = -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * volts
@@ -169,7 +205,8 @@ def convert(folder):
     print_figure("reading_c", reading.fixed_curve().temperature(code * reading.WINDOW / CONVERT_WINDOW))
 
 
-BENCHES = {"convert": convert, "trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop, "startup": startup}
+BENCHES = {"convert": convert, "trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop,
+           "core_loop": core_loop, "startup": startup, "pulling": pulling}
 
 
 def main(argv=None):

@@ -4,7 +4,8 @@
 // ---------------------------------------------------------------------------
 
 module picket_counter #(
-    parameter int WINDOW_LOG2 = 12
+    parameter int WINDOW_LOG2 = 12,
+    parameter int SETTLE      = 512
 ) (
     input  logic        clk,
     input  logic        en,
@@ -15,7 +16,6 @@ module picket_counter #(
     output logic        done
 );
 
-    localparam int SETTLE      = 512;
     localparam int TIMER_WIDTH = 16;
     localparam int COUNT_WIDTH = 13;
     localparam int SUM_WIDTH   = COUNT_WIDTH + 2;
@@ -141,7 +141,9 @@ module picket_counter #(
 
     assign capture = closed_sync[1] && gate_seen_high && !gate_seen_sync[1];
     assign timeout = timer_full;
-    assign trimmed = $signed({2'b00, count}) + SUM_WIDTH'($signed(trim));
+    // The reference ring runs on half of its current, so the temperature ring
+    // gives about two cycles for every window cycle of mu; the count is halved.
+    assign trimmed = $signed({3'b000, count[COUNT_WIDTH-1:1]}) + SUM_WIDTH'($signed(trim));
 
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
@@ -159,10 +161,10 @@ module picket_counter #(
         end
     end
 
-    // The code register has no reset, so the last result stays readable
-    // after en falls. done marks it valid.
-    always_ff @(posedge clk) begin
-        if (!done) begin
+    always_ff @(posedge clk or negedge rst_clk_n) begin
+        if (!rst_clk_n) begin
+            code <= '0;
+        end else if (!done) begin
             if (capture) begin
                 if (trimmed < 0)
                     code <= '0;

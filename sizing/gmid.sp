@@ -5,7 +5,7 @@ gm/ID tables of the 1.8 V devices
 * Run from the repository root: ngspice -b sizing/gmid.sp
 * Every device is 10 um wide, source and body at ground, |Vds| = 0.6 V.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param len=1
 

@@ -2,7 +2,7 @@ stage delay against stage current
 * ---------------------------------------------------------------------------
 * stage_delay.sp   ring stage delay versus current and capacitance
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vco.sp
 
 .param vdd=1.8 istage=0.333u cx=1

@@ -24,8 +24,9 @@ def wave(period, stop=12e-6, points=24001):
 
 
 def write_pair(path, mu, reference_period=250e-9):
+    """Ring outputs for mu; the reference ring runs on half of I_R, so at half the rate of 2 mu."""
     time, reference = wave(reference_period)
-    _, signal = wave(reference_period / mu)
+    _, signal = wave(reference_period / (2 * mu))
     np.savetxt(path, np.column_stack([time, signal, time, reference]))
 
 
@@ -94,7 +95,7 @@ def test_missing_temperature_fails(tmp_path, capsys):
 
 
 def test_short_record_fails(tmp_path, capsys):
-    time = np.linspace(0, 7e-6, 5001)
+    time = np.linspace(0, post.SKIP_S + 14 * 250e-9, 5001)
     values = 0.9 + 0.9 * np.sin(2 * math.pi * time / 250e-9)
     np.savetxt(tmp_path / "mu_1.62.txt", np.column_stack([time, values, time, values]))
     write_pair(tmp_path / "mu_1.98.txt", 0.5)
@@ -114,12 +115,11 @@ def test_garbled_file_fails(tmp_path, capsys):
 # ---------------------------------------------------------------------------
 
 def write_conversion(path, mu, code, done=True, window=(60e-6, 92e-6), current_ua=50.0, low=0.0):
-    """A conversion record; the rings swing from low to 1.8 V and sit at 0 V while en is low."""
+    """A conversion record; the rings swing from low to 1.8 V through the whole run."""
     time = np.linspace(0, 100e-6, 40001)
     middle, half = (low + 1.8) / 2, (1.8 - low) / 2
-    held = (time > 12e-6) & (time < 13e-6)
-    ring_r = np.where(held, 0.0, middle + half * np.sin(2 * math.pi * time / 250e-9))
-    ring_t = np.where(held, 0.0, middle + half * np.sin(2 * math.pi * time * mu / 250e-9))
+    ring_r = middle + half * np.sin(2 * math.pi * time / 250e-9)
+    ring_t = middle + half * np.sin(2 * math.pi * time * 2 * mu / 250e-9)
     gate = np.where((time > window[0]) & (time < window[1]), 1.8, 0.0) if window else np.zeros_like(time)
     finished = np.where(time > 95e-6, 1.8, 0.0) if done else np.zeros_like(time)
     bits = [np.full_like(time, 1.8 if code >> (11 - index) & 1 else 0.0) for index in range(12)]
@@ -167,3 +167,31 @@ def test_conversion_without_window_fails(tmp_path, capsys):
     write_conversion(tmp_path / "convert.txt", 0.52, 67, window=None)
     assert post.main(["convert", "--dir", str(tmp_path)]) == 1
     assert "window opened 0" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Core loop and pulling
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("margins", [{"ptat": 61.0, "ctat": 72.0}, {"ptat": 72.0, "ctat": 61.0}])
+def test_core_loop_takes_the_smaller_margin(tmp_path, capsys, monkeypatch, margins):
+    monkeypatch.setattr(post, "loop_margins", lambda folder: margins)
+    post.core_loop(tmp_path)
+    assert figures(capsys)["pm_deg"] == 61.0
+
+
+def test_pulling_ratio_and_slips(tmp_path, capsys):
+    time = np.linspace(0, 130e-6, 400001)
+    reference = 0.9 + 0.9 * np.sin(2 * math.pi * time / 250e-9)
+    signal = 0.9 + 0.9 * np.sin(2 * math.pi * time * 1.01 / 250e-9)
+    np.savetxt(tmp_path / "pulling.txt", np.column_stack([time, signal, time, reference]))
+    assert post.main(["pulling", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["ratio"] == pytest.approx(1.01, rel=1e-5)
+    assert found["ratio_3"] == pytest.approx(1.01, rel=1e-5)
+    assert found["slips"] == pytest.approx(0.01 * (130e-6 - post.SKIP_S) / 250e-9, abs=1)
+
+
+def test_pulling_without_record_fails(tmp_path, capsys):
+    assert post.main(["pulling", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().out

@@ -4,7 +4,8 @@
 // ---------------------------------------------------------------------------
 
 module picket_counter_probe #(
-    parameter int WINDOW_LOG2 = 7
+    parameter int WINDOW_LOG2 = 7,
+    parameter int SETTLE      = 512
 ) (
     input  logic        clk,
     input  logic        en,
@@ -22,7 +23,7 @@ module picket_counter_probe #(
     wire en_late;
     assign #0.001 en_late = en;
 
-    picket_counter #(.WINDOW_LOG2(WINDOW_LOG2)) counter (
+    picket_counter #(.WINDOW_LOG2(WINDOW_LOG2), .SETTLE(SETTLE)) counter (
         .clk    (clk),
         .en     (en_late),
         .trim   (trim),

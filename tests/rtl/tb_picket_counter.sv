@@ -125,13 +125,14 @@ module tb_picket_counter;
         return int'($floor(value));
     endfunction
 
-    // The count may differ from N * f_T / f_R by one edge at either end.
+    // The count may differ from N * f_T / f_R by one edge at either end, and
+    // the code is half the count.
     task automatic check_code(input string name, input logic [11:0] code,
                               input int window_log2, input int trim_value);
         real exact;
         int  low;
         int  high;
-        exact = (2.0 ** window_log2) * ref_half_ns / temp_half_ns + trim_value;
+        exact = (2.0 ** window_log2) * ref_half_ns / (2.0 * temp_half_ns) + trim_value;
         low   = clamp_code($ceil(exact - 1.0));
         high  = clamp_code(exact + 1.0);
         check(code >= low && code <= high,
@@ -180,10 +181,9 @@ module tb_picket_counter;
 
     // Holds one oscillator and expects the fault code at the timeout.
     task automatic convert_stuck(input string name, input bit stop_temp, input bit level);
-        logic [11:0] previous_code;
         int cycles;
 
-        set_frequencies(2.0, 4.0);
+        set_frequencies(4.0, 4.0);
         if (stop_temp) begin
             temp_level   = level;
             temp_running = 1'b0;
@@ -208,12 +208,11 @@ module tb_picket_counter;
         check(code_short == CODE_FAULT && code_long == CODE_FAULT,
               $sformatf("%s: codes %0d %0d", name, code_short, code_long));
 
-        // done clears with en and the code is held
-        previous_code = code_long;
+        // done and code clear with en
         en = 1'b0;
         #1;
         check(!done_short && !done_long, {name, ": done clears with en"});
-        check(code_long == previous_code, {name, ": code held after en falls"});
+        check(code_short == 0 && code_long == 0, {name, ": code reads 0 while en is low"});
 
         temp_running = 1'b1;
         ref_running  = 1'b1;
@@ -230,21 +229,21 @@ module tb_picket_counter;
         #1;
 
         // ratios and trim
-        convert("2.0/4.0 MHz",          2.0,  4.0,    0);
-        convert("2.4/4.0 MHz",          2.4,  4.0,    0);
-        convert("1.7/4.0 MHz",          1.7,  4.0,    0);
-        convert("2.0/4.0 MHz trim +5",  2.0,  4.0,    5);
-        convert("2.4/4.0 MHz trim -5",  2.4,  4.0,   -5);
-        convert("1.7/3.3 MHz trim +37", 1.7,  3.3,   37);
+        convert("4.0/4.0 MHz",          4.0,  4.0,    0);
+        convert("4.8/4.0 MHz",          4.8,  4.0,    0);
+        convert("3.4/4.0 MHz",          3.4,  4.0,    0);
+        convert("4.0/4.0 MHz trim +5",  4.0,  4.0,    5);
+        convert("4.8/4.0 MHz trim -5",  4.8,  4.0,   -5);
+        convert("3.4/3.3 MHz trim +37", 3.4,  3.3,   37);
 
         // clamps and saturation
-        convert("clamp low",            0.4,  4.0, -128);
-        convert("clamp high",           4.0,  4.0,    0);
-        convert("clamp high trim",      3.99, 4.0,  127);
+        convert("clamp low",            0.8,  4.0, -128);
+        convert("clamp high",           8.0,  4.0,    0);
+        convert("clamp high trim",      7.98, 4.0,  127);
         convert("count saturation",     9.0,  4.0,    0);
 
         // en dropped while the window is open
-        set_frequencies(2.0, 4.0);
+        set_frequencies(4.0, 4.0);
         start_conversion(0);
         repeat (SETTLE + 100) @(posedge clk);
         check(dut_short.window && dut_long.window, "abort: window open before en falls");
@@ -256,7 +255,7 @@ module tb_picket_counter;
             if (done_short || done_long) break;
         end
         check(cycles == 1000, "abort: done stays low while en is low");
-        convert("after abort",          2.0,  4.0,    0);
+        convert("after abort",          4.0,  4.0,    0);
 
         // dead oscillators
         convert_stuck("fout_t held low",  1'b1, 1'b0);
@@ -265,7 +264,7 @@ module tb_picket_counter;
         convert_stuck("fout_r held high", 1'b0, 1'b1);
 
         // temperature oscillator stops inside the window
-        set_frequencies(2.0, 4.0);
+        set_frequencies(4.0, 4.0);
         start_conversion(0);
         repeat (SETTLE + 200) @(posedge clk);
         temp_level   = 1'b0;
@@ -280,7 +279,7 @@ module tb_picket_counter;
               $sformatf("fout_t stops in window: codes %0d %0d", code_short, code_long));
 
         // recovery after a fault
-        convert("after fault",          2.4,  4.0,    0);
+        convert("after fault",          4.8,  4.0,    0);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
