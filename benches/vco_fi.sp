@@ -2,8 +2,8 @@ vco frequency against control current
 * ---------------------------------------------------------------------------
 * vco_fi.sp   VCO f(I) line fit at three temperatures
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/vco.sp
 .include ../cells/level_buffer.sp
 
@@ -11,7 +11,7 @@ vco frequency against control current
 
 vdd   vdd 0 {vdd}
 ven   en  0 {vdd}
-ictl  ictl 0 2u
+ictl  ictl 0 1u
 xvco  vdd 0 en ictl ring vco
 xbuf  vdd 0 ring fout level_buffer
 xload fout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
@@ -22,7 +22,10 @@ xload fout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save ring
-compose ilist values 0.5u 1u 1.5u 2u 2.5u 3u
+
+* ring current at 27 C and the fit range around it
+let iring = 1u
+compose ilist values 0.5u 0.75u 1u 1.25u 1.5u
 compose tlist values -20 27 85
 let ni = length(ilist)
 let freq = vector(ni)
@@ -35,8 +38,9 @@ while jt < length(tlist)
     let iv = ilist[ji]
     alter ictl dc = $&iv
 
-    * settle 5 us, then about 12 periods at 200 steps a period
-    let tper = 0.25/(iv*1e6)*2e-6
+    * Spans are set by the slowest corner, taken as 3 MHz at 1 uA: settle
+    * 5 us, then 12 such periods at 200 steps a period.
+    let tper = 1/(3e6*iv/1u)
     let tstop = 5e-6 + 12*tper
     let tstep = tper/200
     tran $&tstep $&tstop
@@ -56,7 +60,7 @@ while jt < length(tlist)
   let mf = mean(freq)
   let k = mean((ilist - mi)*(freq - mf))/mean((ilist - mi)^2)
   let f0 = mf - k*mi
-  let fref = f0 + k*2e-6
+  let fref = f0 + k*iring
   let ratio = abs(f0/fref)
   if tc < 0
     echo "f0_ratio_m20 = $&ratio"

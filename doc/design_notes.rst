@@ -185,6 +185,52 @@ l = 20 um, which fails the model's parameter check in the ff section (a
 negative Pclm) and stops ngspice. The four devices are 1 um wide, which keeps
 the divider at vdd/2.
 
+2.13 Halved ictl diode against the follower headroom
+----------------------------------------------------
+
+Halving the ictl diode to one 120/20 device (W/L 6) doubled K, but its Vsg
+was 0.687 V at ss_cold and 1 uA, above the 0.68 V that leaves ictl_r high
+enough for the CTAT follower. The diode is kept at W/L 12 (240/20) and the
+copies are doubled instead, which holds Vsg at 0.648 V there (0.671 V at
+1.5 uA).
+
+2.14 Pull-up balance against the swing devices
+----------------------------------------------
+
+The gain mismatch was taken apart by shifting the threshold of one device at
+a time by 3 mV at tt and 1 uA. With the 10/5 pull-up, each stage's pull-up
+moved f by 0.14 %/mV and each clamp by 0.024 %/mV, which gave an estimate of
+1.8 % for sigma(K_T/K_R). A 12/5 pull-up cancels its own term, because f
+peaks against the pull-up current there, but it raises the clamp, replica and
+divider terms by about 1.5 times, and the estimate rose to 2.1 %. The
+pull-up is now a self-cascode pair, a long 70/10 source in the diode's bin
+and a 16/0.5 device on the ring node that passes about a sixth of its own
+offset. Its term then fell below 0.06 %^2 of ratio variance, and the pull-up
+ratio could be set low, where the swing terms are smallest. With the input
+split included, sigma(K_T/K_R) is 0.44 % over 12 samples at tt.
+
+2.15 Larger clamp that slowed the ring
+--------------------------------------
+
+Clamps and replica pmos of 2/2 halve their offsets, but the clamp's gate and
+well on the ring node took f at 1 uA and tt from 4.3 MHz to 3.1 MHz. Every
+copy of the ictl current was widened by a further 1.35 times (starver bias
+and replica source 135/20, pull-up source 70/10), which brings the reference
+back to 4.1 MHz at tt and 3.8 MHz at ss_cold.
+
+2.16 Bend of f(I) at the doubled stage current
+----------------------------------------------
+
+Fitted over 0.5 to 1.5 uA, f0/f at 1 uA is 0.029 at tt, up to 0.10 at
+ss_cold and up to 0.011 at ff_hot, against 0.001. Each step of 0.25 uA adds
+about 2 % less frequency than the one before at tt. With the 1/1 clamp and
+replica the same fit gives 0.033 at tt and 0.085 at ss, -20 C, so the larger
+clamp is not the cause. The stages now carry about 1.7 times the current that
+the earlier ring carried at 2 uA, and at ss_cold the high level reaches
+1.56 V at 1.5 uA, which leaves the pull-up about 60 mV. No fix is kept yet.
+A lower stage current density (wider steering and dump devices) and a high
+level that leaves the pull-up more room at 1.62 V are the next steps.
+
 3. Counter
 ==========
 
