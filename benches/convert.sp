@@ -100,7 +100,7 @@ set num_threads=1
 save v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
-tran 2n 44u
+tran 2n 48u
 wrdata convert.txt v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)

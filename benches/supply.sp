@@ -10,7 +10,7 @@ picket-therm supply bench
 set num_threads=1
 foreach volts 1.62 1.98
   alter vsupply dc=$volts
-  tran 2n 7u
+  tran 2n 8.5u
   wrdata mu_{$volts}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc

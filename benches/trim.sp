@@ -10,7 +10,7 @@ picket-therm trim bench
 set num_threads=1
 foreach temperature -20 -5 10 25 27 40 55 70 85
   option temp=$temperature
-  tran 2n 7u
+  tran 2n 8.5u
   wrdata mu_{$temperature}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc
