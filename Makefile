@@ -43,7 +43,7 @@ sizes: tables
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: tables test
+check: tables test gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -59,7 +59,7 @@ convert: rtl
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-pulling:
+pulling: gds
 	$(SIGNOFF) sim signoff/picket_therm.toml pulling --corner tt --out build/pulling
 
 clean:

@@ -22,7 +22,7 @@ xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.34
 xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dense cascode, keeps the starver drain off tn
 xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ pull-down about 1.1 I in two bias units
 xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ high clamp, body on its source like its replica; 2/2 halves its offset for about 25 % of f
+xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ high clamp, body on its source like its replica; W/L 4 keeps 0.2 V for the pull-up at ss_cold
 xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node capacitance, 4.1 MHz at 1 uA
 .ends vco_stage
 
@@ -41,7 +41,7 @@ xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.34
 xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vco_nand
 
@@ -99,10 +99,10 @@ xrnd1 gn   gn   rd1  vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.
 xrnd2 rd1  gn   rd2  vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrnd3 rd2  gn   rd3  vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrnd4 rd3  gn   m    vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrpa rc   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 x 2 array of the clamp device
-xrpb vss  vss  rc  m   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpc rd   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpd vss  vss  rd  m   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpa rc   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 x 2 array of the clamp device
+xrpb vss  vss  rc  m   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpc rd   vss  m   m   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpd vss  vss  rd  m   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcg  gn   vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ holds gn against the dump gate kicks
 
 * swing reference

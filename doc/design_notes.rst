@@ -231,6 +231,61 @@ the earlier ring carried at 2 uA, and at ss_cold the high level reaches
 A lower stage current density (wider steering and dump devices) and a high
 level that leaves the pull-up more room at 1.62 V are the next steps.
 
+2.17 Pull-up squeezed at ss_cold
+--------------------------------
+
+With the equal-rate reference and the ring of 2.15, the error after a 27 C
+trim was 0.07 C at tt and 1.54 C at ff_hot but 5.0 C at ss_cold, -20 C
+(``signoff sim signoff/picket_therm.toml trim --corner tt,ss_cold,ff_hot``,
+schematic, curve refitted at tt). The ring's high level reached 1.52 V at
+1.62 V and -20 C, which left the stacked pull-up about 0.1 V, so f(I) bent
+more at ss_cold than at tt and the bend no longer cancelled away from 27 C.
+Each attempt below was run with the same command at tt and ss_cold.
+
+1. gh at vdd/3 from two stacked diodes above it: the ring no longer
+   oscillated at tt, because gh fell below the dump's Vgs, which the ring
+   input must cross.
+2. The pull-up as one 70/10 device on the ring node, without the
+   cascode: 2.26 C at ss_cold, but the node's drain area slowed the
+   reference to 2.4 MHz. A 14/2 pull-up in its place gave 4.8 MHz and
+   2.67 C, with a kink at -20 C, where the high level was again 1.52 V.
+3. Copies narrowed by 1.5 times for a lower current density: 2.97 C at
+   ss_cold and a reference of 2.7 MHz.
+
+The kept fix leaves the pull-up as it was and draws the clamp and its
+replica pmos as 4/1 instead of 2/2, the same area and so the same offset.
+Their Vsg falls by about 90 mV, which lowers both levels of the swing
+alike and gives the pull-up 0.19 V at ss_cold. The error after trim is
+0.06 C at tt, 1.94 C at ss_cold and 0.83 C at ff_hot, the reference runs at
+3.53 MHz at ss_cold, and sigma(K_T/K_R) is 0.53 % over 12 samples at tt
+(``signoff sim signoff/picket_therm.toml vco_mismatch --corner tt --samples
+12``), all schematic.
+
+2.18 Mismatch after trim at the corners
+---------------------------------------
+
+The own row on the error after a 27 C trim for each of 10 mismatch seeds
+is set by where the ring's swing sits. The swing runs from Vsg of the clamp
+replica up to vdd/2 above it, so at ss_cold the pull-up is squeezed under the
+high level and at ff_hot, 85 C, the pull-down stack under the low level
+(0.33 V). A squeezed source makes the ring's frequency depend on the
+offsets of the devices around it, and that dependence changes with
+temperature, so a 27 C trim leaves part of it. Each attempt below is the
+``untrimmed`` bench over 10 seeds (``signoff sim
+signoff/picket_therm.toml untrimmed --corner tt,ss_cold,ff_hot``, schematic).
+
+1. Clamp and replica 2/2 (note 2.15): 5.0 C at ss_cold before any
+   mismatch, from the squeezed pull-up alone (note 2.17).
+2. Clamp and replica 4/1, kept: 1.59 C at tt, 2.55 C at ss_cold and
+   3.93 C at ff_hot, 85 C, where three seeds of ten pass 3.0 C.
+3. Clamp and replica 2.8/1.4, halfway: 2.11 C at ff_hot but 3.50 C at
+   ss_cold, with the nominal error after trim at ss_cold up from 1.94 to
+   2.60 C.
+
+The 4/1 clamp is kept for its margin on the specification's trim row. The
+row stays open. A swing centred on vdd/2, so that both sources keep their
+room at every corner, is the next step.
+
 3. Counter
 ==========
 
@@ -310,3 +365,27 @@ The VCO-pair mismatch deck carried ``.option seed=1`` for hand runs, which
 could override the seed that each sign-off sample draws and give every sample
 the same draw. The line is gone, and samples come from ``signoff sim
 --samples``.
+
+4.9 Runs past a third of their time-out
+---------------------------------------
+
+On a busy machine the conversion, start-up and trim runs passed the 30-minute
+time-out and gave no value. Each deck took 12 us of settling and measuring at
+every temperature with a 1 ns step, and the conversion waited 512 clock
+cycles before a 115 us run. The rings' periods settle within 3e-4 two
+microseconds after the kick (ss_cold, -20 C), so every frequency span now
+starts at 2 us and ends at 8.5 us, which holds 18 periods at 2.8 MHz. Gear
+integration at reltol 1e-3 with a 2 ns step keeps mu within 5e-5 of a run at
+1 ns and reltol 1e-4 at ss_cold, at about a third of the cost. The
+conversion keeps the analog blocks enabled from the operating point, and
+its counter image settles for 16 clock cycles, so the run ends at 48 us. The
+start-up bench keeps its 100 us ramp but measures each case over 46 us,
+the 40 us limit and 16 settled periods, at reltol 1e-3. The longest run of each bench is listed in the datasheet.
+
+4.10 Spans too short at ss, 1.62 V and 27 C
+-------------------------------------------
+
+The supply bench at ss_cold runs at 27 C with the resistors high and the
+supply at 1.62 V, where the reference ring ran at 2.9 MHz and a span of
+5 us held only 14 periods, so the row had no value. The spans now hold 18
+periods at 2.8 MHz, the lowest reference frequency of the crossings.

@@ -14,7 +14,9 @@ the plan nor the design. The table below keeps every failing case that they
 showed, with its fix and the bench or run that covers it. Numbers in the first
 column follow the review. R1 to R3 are the cases of a second review of the
 plan, which read the plan and the specification without simulation. W1 to W3
-were found by simulation while the blocks were designed.
+were found by simulation while the blocks were designed. E0 to E4 come from a
+review of the equal-rate reference, which read the landed ring's f(I) curves
+through both schemes.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +148,13 @@ were found by simulation while the blocks were designed.
        0.8 % of the plan. The replica and the ictl diode are common to all
        five stages, so their offsets do not average.
      - serious
-     - Open. Larger common devices, or the swap of VCO roles between half
-       windows of the plan, are the next steps.
-     - ``vco_mismatch`` bench, 12 samples at tt; ``untrimmed`` row
+     - The common devices (ictl diode, starver bias, replica and swing
+       reference) were enlarged, and each stage's pull-up is a long source
+       under a self-cascode. sigma(K_T/K_R) is 0.53 % over 12 samples at tt
+       with the input split included (design notes 2.14 and 2.17).
+     - ``signoff sim signoff/picket_therm.toml vco_mismatch --corner tt
+       --samples 12`` (schematic, outside CI); ``untrimmed`` and
+       ``trim_error_mismatch`` rows
    * - W3
      - M3 drained into the NMOS diode stack with 0.39 V of Vsd at 1.62 V while
        M1 and M2 had 1.0 V, so the PTAT copy moved 0.57 % with the supply
@@ -157,3 +163,43 @@ were found by simulation while the blocks were designed.
      - Drain cascodes on M1, M2 and M3 that hold their drains at one voltage.
        The ratio now moves under 0.0002 at every corner and temperature.
      - ``front_end_supply_change`` row at -20, 27 and 85 C
+   * - E0
+     - With the reference ring at 2 uA and the temperature ring at 1 uA, an
+       f0 that moves 2 % of f with the supply moved the reading 6.4 C from
+       1.62 to 1.98 V, and left about 6 C after a 27 C trim at ff_hot.
+     - serious
+     - Equal-rate reference. A split diode equal to the ring's own input
+       diode takes half of I_R, so both rings run at one current at 27 C,
+       the counter halves its temperature count and the posts take mu as
+       f_T/(2 f_R). The supply shift is now at most 0.12 C and the error
+       after trim at most 1.94 C (ss_cold), schematic.
+     - ``supply`` and ``trim`` rows at every corner
+   * - E1
+     - The split alone puts both rings near 2 MHz, so the 12 us spans and the
+       conversion run held too few reference periods.
+     - serious
+     - The ring's copies take twice their share of the ictl current, so the
+       reference runs at 3.5 to 4.2 MHz at the three corners. Every span
+       holds 18 periods at 2.8 MHz, the slowest reference of the crossings.
+     - Every frequency bench at ss_cold; ``conversion`` rows
+   * - E2
+     - f0 and K were fitted over 0.5 to 3 uA, where the rings no longer run.
+     - moderate
+     - The ``vco_fi`` deck fits over 0.5 to 1.5 uA, around the 1 uA that each
+       ring carries at 27 C, and takes f0 as a share of f at 1 uA. The f0 rows
+       keep their limit and stay open.
+     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows
+   * - E3
+     - Two rings at one rate can pull into lock through coupling, which would
+       flatten the reading around 27 C.
+     - moderate
+     - The drawn rings have no parallel runs between their nodes, a vss line
+       between them and their own supply straps. A run at 25.6 C, where
+       the rates are 0.2 % apart, shows the slips.
+     - ``make pulling`` on the extracted core, recorded in the datasheet
+   * - E4
+     - code had no reset, so it was unknown in Icarus until the first capture.
+     - moderate
+     - code and done clear while en is low, and code reads 0 then.
+     - Counter testbench (``tests/test_counter.py``); the Icarus reset test
+       of the specification is still to be built
