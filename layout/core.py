@@ -136,14 +136,18 @@ def stacks(units, rail):
 # by pins going up (rising), under those of the row above, reached by pins
 # going down (falling). Buses share a track where their spans do not meet.
 # A net with buses in more than one group, a port and an exit each get an
-# m3 trunk left of x = 0, and exits run theirs up to the top edge.
+# m3 trunk left of x = 0. Exits run theirs up to the top edge and taps
+# down to the bottom edge. Pins on m3 (a subcell's own trunks) drop
+# straight onto their buses.
 
 
 class Floor:
-    def __init__(self, rows, ports=(), exits=()):
+    def __init__(self, rows, ports=(), exits=(), taps=()):
         self.rows = rows
         self.ports = list(ports)
         self.exits = list(exits)
+        self.taps = list(taps)
+        self.trunks = {}
 
     def _groups(self):
         groups = {}
@@ -171,7 +175,8 @@ class Floor:
             for net in {pin[2] for pin in pins}:
                 homes.setdefault(net, set()).add(key)
         trunked = {net for net, keys in homes.items()
-                   if len(keys) > 1 or net in self.ports or net in self.exits}
+                   if len(keys) > 1 or net in self.ports or net in self.exits
+                   or net in self.taps}
         tracks = {}
         for key, pins in groups.items():
             spans = {}
@@ -227,6 +232,9 @@ class Floor:
         for net in self.exits:
             if net in spans:
                 spans[net] = (spans[net][0], y)
+        for net in self.taps:
+            if net in spans:
+                spans[net] = (0.5, spans[net][1])
         columns, trunk_x = [], {}
         for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
             for number, end in enumerate(columns):
@@ -240,6 +248,7 @@ class Floor:
         for net, (low, high) in spans.items():
             x = trunk_x[net]
             rect(cell, "m3", x - TRUNK_WIDTH / 2, low - 0.5, x + TRUNK_WIDTH / 2, high + 0.5)
+            self.trunks[net] = (x, low - 0.5, high + 0.5)
             if net in self.ports:
                 label(cell, "m3", x, high, net, size=0.3)
 
@@ -260,6 +269,9 @@ class Floor:
                 if layer == "m1":
                     wire(cell, "m1", [(x, y_pin - inward), (x, level)], STUB_WIDTH)
                     via(cell, x, level, "m1", "m2")
+                elif layer == "m3":
+                    wire(cell, "m3", [(x, y_pin - inward), (x, level)], TRUNK_WIDTH)
+                    via(cell, x, level, "m2", "m3")
                 else:
                     wire(cell, "m4", [(x, y_pin + 0.3), (x, level)], CAP_STUB)
                     via(cell, x, level, "m2", "m4")
@@ -422,11 +434,11 @@ CORE_PORTS  = ["vdd", "vss", "en", "ib1", "ib2", "e1", "e2", "ptat_amp", "ptat_g
                "ctat_amp", "ctat_gate"]
 RING_EXITS  = ["vdd", "vss", "en", "ictl_t", "ictl_r"]
 
-# Ring region above the front end, as wide as it, for both VCOs, the split
-# diode, the vss shield and the rings' own straps (about 30000 um2 of devices
-# and wiring by estimate, so half of the region is margin).
+# Ring region above the front end for both VCOs, the split diode and the
+# rings' own straps. Its height is what layout/rings.py needs for the
+# present device table; the rings may run a little past its right edge.
 RING_GAP    = 10.0
-RING_HEIGHT = 180.0
+RING_HEIGHT = 488.0
 
 
 def load_rings():

@@ -11,7 +11,7 @@ import gdstk
 
 ROOT     = Path(__file__).resolve().parent.parent
 CACHE    = ROOT / "build" / "layout" / "devices"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 MAGICRC  = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 # ---------------------------------------------------------------------------
