@@ -51,9 +51,11 @@ SIZE = {
 # ---------------------------------------------------------------------------
 # Stage columns of both rings share one band. Slots 0, 3, 4, 7 and 8 hold
 # the ring's own stages, so the other ring, drawn as the same half turned
-# by 180 degrees, fills slots 1, 2, 5, 6 and 9 with its stages 5 to 1.
+# by 180 degrees, fills slots 1, 2, 5, 6 and 9. The ring is folded over its
+# slots (1, 2, 3, 4, 5 at slots 0, 3, 7, 8, 4), so that no node spans more
+# than four slots, and the band reads T1 R4 R3 T2 T5 R5 R2 T3 T4 R1.
 
-SLOTS       = {0: (1, "left"), 3: (2, "right"), 4: (3, "left"), 7: (4, "right"), 8: (5, "left")}
+SLOTS       = {0: (1, "left"), 3: (2, "right"), 7: (3, "right"), 8: (4, "left"), 4: (5, "left")}
 SLOT_COUNT  = 10
 COLUMN_GAP  = 2.0
 SHIELD_GAP  = 0.9
@@ -61,35 +63,14 @@ SHIELD_LOW  = -0.9
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.4
 EXIT_MARGIN = 1.5
+HOP_DEPTH   = 1.2
+HOP_PITCH   = 4.0
+HOP_WIDTH   = 0.3
 RING_NETS   = ["vdd", "vss", "en", "ictl"]
+NODES       = ["n1", "n2", "n3", "n4", "out"]
 
-
-def finger(name):
-    w, l, fingers = SIZE[name]
-    width = round(w / fingers, 3)
-    if abs(width * fingers - w) > 1e-6:
-        raise ValueError(f"{name}: w = {w} does not split into {fingers} fingers")
-    return width, l, fingers
-
-
-def alternate(first, second, count):
-    return [first if k % 2 == 0 else second for k in range(count + 1)]
-
-
-# ---------------------------------------------------------------------------
-# Stage columns of both rings share one band. Slots 0, 3, 4, 7 and 8 hold
-# the ring's own stages, so the other ring, drawn as the same half turned
-# by 180 degrees, fills slots 1, 2, 5, 6 and 9 with its stages 5 to 1.
-
-SLOTS       = {0: (1, "left"), 3: (2, "right"), 4: (3, "left"), 7: (4, "right"), 8: (5, "left")}
-SLOT_COUNT  = 10
-COLUMN_GAP  = 2.0
-SHIELD_GAP  = 0.9
-SHIELD_LOW  = -0.9
-TRACK_PITCH = 1.0
-TRACK_WIDTH = 0.4
-EXIT_MARGIN = 1.5
-RING_NETS   = ["vdd", "vss", "en", "ictl"]
+# enable holds: n1, n3 and out are held high, n2 and n4 low
+HOLD = {"p": ("pfet_01v8", "vdd", "en"), "n": ("nfet_01v8", "vss", "enb")}
 
 
 def finger(name):
@@ -121,14 +102,14 @@ def interleave(first, second):
 # ---------------------------------------------------------------------------
 # Stage column
 # ---------------------------------------------------------------------------
-# Rows from the starvers up to the pull-up source, every port on an m3
+# Rows from the pull-up source up to the node rows, every port on an m3
 # trunk leaving the top edge. A grounded m3 shield runs up the far side.
 
 _stages = {}
 
 
-def stage(nand):
-    name = "vco_nand" if nand else "vco_stage"
+def stage(nand, hold):
+    name = ("vco_nand" if nand else "vco_stage") + f"_{hold}"
     if name in _stages:
         return _stages[name]
 
@@ -141,26 +122,34 @@ def stage(nand):
     starver = [alternate("vss", "z", nf_ns), ["ngate"] * nf_ns, "vss"]
     first = "mid" if nand else "out"
 
-    small = [mos("nfet_01v8_lvt", w_n, l_n, [first, "tn", "ta", "vdd", "tb", "tn"],
-                 ["in", "gn", "gn", "gn", "gn"], "vss"),
-             mos("nfet_01v8_lvt", w_nc, l_nc, alternate("tn", "z", nf_nc), ["gn"] * nf_nc, "vss")]
+    # enable hold on the output, placed first to keep the output bus short
+    w_sw, l_sw, _ = finger("switch")
+    kind, rail, gate = HOLD[hold]
+    small = [mos(kind, w_sw, l_sw, ["out", rail], [gate], rail)]
     if nand:
         w_en, l_en, nf_en = finger("xnen")
         small.append(mos("nfet_01v8", w_en, l_en, alternate("out", "mid", nf_en),
                          ["en"] * nf_en, "vss"))
+    small += [mos("nfet_01v8_lvt", w_n, l_n, [first, "tn", "ta", "vdd", "tb", "tn"],
+                  ["in", "gn", "gn", "gn", "gn"], "vss"),
+              mos("nfet_01v8_lvt", w_nc, l_nc, alternate("tn", "z", nf_nc), ["gn"] * nf_nc, "vss")]
+
+    # node rows last, next to the port edge, so that in and out stay short
     rows = [
+        [mos("pfet_01v8_lvt", w_pu, l_pu, alternate("vdd", "pu", nf_pu), ["ictl"] * nf_pu, "vdd")],
         [mos("nfet_01v8", w_ns, l_ns, *starver)],
         [mos("nfet_01v8", w_ns, l_ns, *starver)],
-        small,
         [mos("pfet_01v8_lvt", w_cl, l_cl, alternate("vss", "out", nf_cl), ["gh"] * nf_cl, "out"),
          mim("out", "vss", *SIZE["xc"]),
          mos("pfet_01v8_lvt", w_ps, l_ps, alternate("pu", "out", nf_ps), ["ictl"] * nf_ps, "vdd")],
-        [mos("pfet_01v8_lvt", w_pu, l_pu, alternate("vdd", "pu", nf_pu), ["ictl"] * nf_pu, "vdd")],
+        small,
     ]
-    ports = ["vdd", "vss", "in", "out", "ictl", "ngate", "gn", "gh"] + (["en"] if nand else [])
+    ports = ["vdd", "vss", "in", "out", "ictl", "ngate", "gn", "gh", gate]
+    if nand and gate != "en":
+        ports.append("en")
 
     cell = gdstk.Cell(name)
-    floor = Floor(rows, exits=ports)
+    floor = Floor(rows, exits=ports, quiet=["in", "out"])
     exits = floor.draw(cell)
     (x0, y0), (x1, y1) = cell.bounding_box()
 
@@ -176,9 +165,9 @@ def stage(nand):
     return _stages[name]
 
 
-def column(nand, side, nets):
+def column(nand, hold, side, nets):
     # ports at the bottom edge, trunks on the given side
-    cell, exits = stage(nand)
+    cell, exits = stage(nand, hold)
     name = f"{cell.name}_{side}"
     if name not in _stages:
         wrapper = gdstk.Cell(name)
@@ -190,7 +179,9 @@ def column(nand, side, nets):
     wrapper = _stages[name]
     sign = 1 if side == "left" else -1
     pins = [(sign * x, -y, "down", nets[port], "m3") for port, (x, y) in exits.items()]
-    return Item(wrapper, pins)
+    item = Item(wrapper, [pin for pin in pins if pin[3] not in NODES])
+    item.nodes = [pin for pin in pins if pin[3] in NODES]
+    return item
 
 
 def spacer(width):
@@ -248,9 +239,9 @@ def bias_rows(split):
     # one finger each, since Magic staggers the gate contacts of short fingers
     switches = [mos(kind, w_sw, l_sw, [drain, rail], [gate], rail)
                 for kind, rail, gate, drains in (
-                    ("pfet_01v8", "vdd", "en",  ["enb", "ictl", "gh", "n1", "n3", "out"]),
+                    ("pfet_01v8", "vdd", "en",  ["enb", "ictl", "gh"]),
                     ("nfet_01v8", "vss", "en",  ["enb", "sa"]),
-                    ("nfet_01v8", "vss", "enb", ["ngate", "gn", "n2", "n4"]))
+                    ("nfet_01v8", "vss", "enb", ["ngate", "gn"]))
                 for drain in drains]
     if split:
         w_off, l_off, _ = finger("xoff")
@@ -275,9 +266,9 @@ def stage_row(bias_width):
     nodes = ["out", "n1", "n2", "n3", "n4", "out"]
     columns = {}
     for slot, (number, side) in SLOTS.items():
-        nets = {net: net for net in RING_NETS + ["ngate", "gn", "gh"]}
+        nets = {net: net for net in RING_NETS + ["ngate", "gn", "gh", "enb"]}
         nets.update({"in": nodes[number - 1], "out": nodes[number]})
-        columns[slot] = column(number == 1, side, nets)
+        columns[slot] = column(number == 1, "n" if number % 2 == 0 else "p", side, nets)
     widths = [columns[slot].width if slot in columns else columns[SLOT_COUNT - 1 - slot].width
               for slot in range(SLOT_COUNT)]
 
@@ -308,7 +299,43 @@ def ring_half(name, split):
     bottom = min(item.y + item.y0 for item in columns)
     height = max(item.y1 - item.y0 for item in columns)
     width = band[-1].x + band[-1].x1
-    return cell, floor, exits, bottom, height, width
+    output = hops(cell, columns)
+    return cell, floor, exits, bottom, height, width, output
+
+
+def hops(cell, columns):
+    # Ring nodes leave the Floor channels and run on their own m4 tracks
+    # below the band, each dropped from its column on m3. Nodes whose spans
+    # do not meet share a track end to end, and tracks sit far apart,
+    # because every femtofarad here slows the ring.
+    ends = {}
+    for item in columns:
+        for x, y, _, net, _ in item.nodes:
+            ends.setdefault(net, []).append((item.x + x, item.y + y))
+    spans = {net: (min(x for x, _ in pins), max(x for x, _ in pins)) for net, pins in ends.items()}
+    tracks = []
+    level = {}
+    for net in sorted(spans, key=lambda net: spans[net]):
+        low, high = spans[net]
+        for number, end in enumerate(tracks):
+            if end + 1.0 < low:
+                tracks[number] = high
+                level[net] = number
+                break
+        else:
+            level[net] = len(tracks)
+            tracks.append(high)
+
+    half = TRUNK_WIDTH / 2
+    for net, pins in ends.items():
+        top = pins[0][1]
+        y = top - HOP_DEPTH - level[net] * HOP_PITCH
+        for x, _ in pins:
+            rect(cell, "m3", x - half, y - half, x + half, top + 0.1)
+            via(cell, x, y, "m3", "m4")
+        low, high = spans[net]
+        wire(cell, "m4", [(low, y), (high, y)], HOP_WIDTH)
+    return next(pin for pin in ends["out"] if pin[0] == spans["out"][0])
 
 
 # ---------------------------------------------------------------------------
@@ -318,8 +345,8 @@ def ring_half(name, split):
 
 def draw_rings(cell, region, exits):
     x0, y0, x1, y1 = region
-    t_cell, t_floor, _, t_bottom, height, width = ring_half("vco_t", split=False)
-    r_cell, r_floor, r_exits, r_bottom, _, _ = ring_half("vco_r", split=True)
+    t_cell, t_floor, _, t_bottom, height, width, t_out = ring_half("vco_t", split=False)
+    r_cell, r_floor, r_exits, r_bottom, _, _, r_out = ring_half("vco_r", split=True)
 
     # temperature half above the supply channel, reference half turned over it
     tracks = [(net, "t") for net in RING_NETS] + [(net, "r") for net in RING_NETS]
@@ -352,8 +379,6 @@ def draw_rings(cell, region, exits):
         via(cell, exit_x, level, "m2", "m3")
         via(cell, ring_x, level, "m2", "m3")
 
-    # ring outputs
-    x, low, high = t_floor.trunks["out"]
-    label(cell, "m3", tx + x, ty + (low + high) / 2, "ring_t")
-    x, low, high = r_floor.trunks["out"]
-    label(cell, "m3", rx - x, ry - (low + high) / 2, "ring_r")
+    # ring outputs, labelled on the drop into the first stage
+    label(cell, "m3", tx + t_out[0], ty + t_out[1] - 0.3, "ring_t")
+    label(cell, "m3", rx - r_out[0], ry - r_out[1] + 0.3, "ring_r")

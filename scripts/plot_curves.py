@@ -39,6 +39,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot mu and the trimmed error against temperature.")
     parser.add_argument("run", help="output folder of a sign-off run, such as build/signoff/picket_therm")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--source", default="schematic", help="schematic or extracted, for the titles")
     args = parser.parse_args(argv)
     curve = reading.fixed_curve()
     temperatures = post.TRIM_TEMPERATURES
@@ -48,14 +49,14 @@ def main(argv=None):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, mus in results.items():
         axis.plot(temperatures, mus, marker="o", label=corner)
-    finish(figure, axis, "mu = f_T / f_R", "mu from the VCO frequencies, schematic", Path(args.out) / "mu_vs_temperature.png")
+    finish(figure, axis, "mu = f_T / (2 f_R)", f"mu from the VCO frequencies, {args.source}", Path(args.out) / "mu_vs_temperature.png")
 
     # error after one-point trim
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, mus in results.items():
         axis.plot(temperatures, reading.errors(curve, temperatures, mus, trimmed=True), marker="o", label=corner)
     axis.axhspan(-3.0, 3.0, color="green", alpha=0.08)
-    finish(figure, axis, "error after trim (C)", "error after one-point trim at 27 C, schematic", Path(args.out) / "trim_error.png")
+    finish(figure, axis, "error after trim (C)", f"error after one-point trim at 27 C, {args.source}", Path(args.out) / "trim_error.png")
 
 
 if __name__ == "__main__":
