@@ -15,14 +15,28 @@ placement beside the pixel array of an image sensor. A substrate pnp pair
 PTAT converter forces ΔVBE across R1 and makes I_P = ΔVBE/R1, about 1 uA at
 27 C. The CTAT converter forces VBE across R2 through a follower and makes
 I_C = VBE/R2. R1 and R2 are strings of one res_high_po unit, so their ratio
-α = R2/R1 is a count of units. The temperature VCO runs on I_P, the reference
-VCO on I_P + I_C, and the counter counts temperature cycles over 4096
-reference cycles. The code is therefore 4096 mu with
+α = R2/R1 is a count of units.
 
-   mu = αΔVBE / (VBE + αΔVBE)
+The temperature VCO runs on I_P. The reference VCO takes I_R = I_P + I_C,
+but a second diode equal to its own input diode takes half of it, so both
+rings run at one current and one rate at 27 C. This equal-rate reference
+cancels the bend of the rings' f(I) at 27 C at every supply and corner. The
+counter counts temperature cycles over 4096 reference cycles and halves the
+count, so the code is 4096 mu with
+
+   mu = I_P / I_R = αΔVBE / (VBE + αΔVBE) = f_T / (2 f_R)
 
 in which the resistor value, the VCO gain and the supply cancel. mu is near
 0.5 at 27 C and rises by about 1/600 per C.
+
+The drawn core holds both converters, R1, R2 and the two rings with the
+split diode. The pnp pair, the bias cell and the level buffers are
+schematic.
+
+.. image:: layout.png
+
+The picture above is drawn by ``scripts/plot_layout.py`` from the core's GDS,
+which ``layout/core.py`` writes (321 x 730 um).
 
 2. Pins
 =======
@@ -48,8 +62,7 @@ logic is ``picket_counter``.
    * - en
      - in
      - 1
-     - enable, active high and asynchronous; low aborts, resets and holds
-       done low
+     - enable, active high and asynchronous; low aborts and resets
    * - trim
      - in
      - 8
@@ -57,7 +70,7 @@ logic is ``picket_counter``.
    * - code
      - out
      - 12
-     - clamp(count + trim, 0, 4094), held until the next conversion
+     - clamp(count/2 + trim, 0, 4094); reads 0 while en is low
    * - done
      - out
      - 1
@@ -66,15 +79,16 @@ logic is ``picket_counter``.
 3. Operation
 ============
 
-en must be held low for at least two clock cycles after VDD is valid, because
-it is the only reset of the counter. When en rises, the bias, both converters
-and both VCOs start, and the counter waits 512 clock cycles (51.2 us). It then
-opens a window on a reference edge and closes it exactly 4096 reference edges
-later, about 1 ms at 4 MHz. The temperature counter counts while a
-two-flop synchronised copy of the window is high, so both ends carry the same
-latency. The clock domain captures the count once the window has closed and
-the synchronised temperature gate has been seen high and then low, and then
-raises done. The code holds until en falls and rises again.
+en must be held low for at least two clock cycles after VDD is valid,
+because it is the only reset of the counter. code and done read 0 while en is
+low. When en rises, the bias, both converters and both VCOs start, and the
+counter waits 512 clock cycles (51.2 us). It then opens a window on a
+reference edge and closes it exactly 4096 reference edges later, about 1 ms
+at 4 MHz. The temperature counter counts while a two-flop synchronised copy
+of the window is high, so both ends carry the same latency. The clock domain
+captures the count once the window has closed and the synchronised
+temperature gate has been seen high and then low, and then raises done. The
+code holds until en falls.
 
 If no capture has happened 65536 clock cycles (6.55 ms) after en rose, the
 code is 4095 and done rises. A dead or stuck VCO of either kind therefore
@@ -87,9 +101,10 @@ The reading in C is
 
    T = 27 + (code - C0)/S + Q (code - C0)^2
 
-with C0, S and Q fitted at the typical corner (tt, 1.8 V) on the schematic by
+with C0, S and Q fitted at the typical corner (tt, 1.8 V) by
 ``scripts/fit_reading.py``, which writes them to
-``picket/reading_constants.py``:
+``picket/reading_constants.py``. The values below are from the schematic
+trim bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -98,17 +113,14 @@ with C0, S and Q fitted at the typical corner (tt, 1.8 V) on the schematic by
      - Value
      - Meaning
    * - C0
-     - 2057.30
+     - 2061.12
      - code at 27 C
    * - S
-     - 6.4791 LSB/C
-     - slope at 27 C (one LSB is 0.154 C)
+     - 6.6523 LSB/C
+     - slope at 27 C (one LSB is 0.150 C)
    * - Q
-     - -8.98e-6 C/LSB^2
+     - -6.57e-6 C/LSB^2
      - curvature
-
-At the typical corner the fitted curve reads within 0.24 C of the true
-temperature from -20 to 85 C.
 
 The trim is a single conversion at a known 27 C:
 
@@ -116,147 +128,117 @@ The trim is a single conversion at a known 27 C:
 2. Compute trim = round(C0 - code), held to -128 to 127.
 3. Drive the trim pins with that value for every later conversion.
 
-The error rows below take the code as 4096 mu from the frequency benches and
-include the rounding of the trim. A product reading adds one count of
-quantisation at the trim and one at the reading, about 0.3 C together.
+One trim step is one LSB, 0.150 C. The error rows below take the code as
+4096 mu from the frequency benches and include the rounding of the trim. A
+product reading adds one count of quantisation at the trim and one at the
+reading, about 0.3 C together.
 
 5. Characteristics
 ==================
 
-The table below gives every row of the specification and the design's own
-rows. Each figure is from the schematic, with junction areas and estimated
-wire loads, simulated by ``signoff run signoff/picket_therm.toml`` on a
-clean clone (the runs of 2026-12-23 on commit 7cde941 and its parent, whose
-benches differ only in the conversion deck, which the later run supplies). A
-row that misses stays open in ``signoff/pending``. Nothing here is from an
-extracted layout, because the core is not drawn yet.
+SEE_TABLE
+
+6. Crossings
+============
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, on the schematic, by ``make crossings``
+(``scripts/crossings.py``, which runs ``signoff sim`` on a copy of the
+configuration with these corners alone). The table gives the figures.
+
+The crossings are ss at -20 C and 1.98 V with the passives high, ff at 85 C
+and 1.62 V with the passives low, each extreme corner with its passives
+swapped, and sf and fs at 27 C and 1.8 V. The supply shift is taken at 27 C,
+as its row is, by ``signoff sim build/crossings/picket_crossings.toml supply
+--at temp=27 --schematic``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 10 26
 
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where, and status
-   * - Error after one-point trim at 27 C, -20 to 85 C
-     - ±3.0
-     - 5.97
-     - C
-     - ff_hot; 0.24 at tt, 1.79 at ss_cold; missed
-   * - Error before trim, 10 mismatch seeds a corner
-     - ±15
-     - 14.63
-     - C
-     - ss_cold, seed 5; met
-   * - Reading shift from 1.62 to 1.98 V at 27 C
-     - 1.5
-     - 6.44
-     - C
-     - tt; 4.86 at ss_cold, 6.27 at ff_hot; missed
-   * - Conversion with a 128-cycle window, code against 128 mu
-     - ±1
-     - 0.59
-     - LSB
-     - ss_cold (0.29 at tt, 0.23 at ff_hot); met
-   * - Conversion at the typical corner
-     - ±1
-     - 0.29
-     - LSB
-     - tt; met
-   * - Phase margin of the PTAT loop, loaded by its VCOs
-     - ≥ 55
-     - 79.5
-     - deg
-     - ff_hot, 85 C; met
-   * - Phase margin of the CTAT loop, loaded by its VCO
-     - ≥ 55
-     - 87.1
-     - deg
-     - ff_hot, 85 C; met
-   * - Supply power during conversion, transistors only
-     - 340
-     - 98.0
-     - uW
-     - tt, 1.8 V, 27 C; met
-   * - Start-up from en, every current within 1 %
-     - 40
-     - 25.1
-     - us
-     - ss_cold, -20 C; met
-   * - Model agreement with the extracted transistors
-     - 1.0
-     -
-     - C
-     - not built yet
-   * - Error after trim, stretch
-     - ±1.5
-     - 5.97
-     - C
-     - ff_hot; missed
-   * - Quantisation step, 4096 window, stretch
-     - 0.15
-     -
-     - C
-     - not built yet (0.154 C from S above)
-   * - Error after trim for each of 10 mismatch seeds
-     - ±3.0
-     - 13.5
-     - C
-     - ff_hot, seed 8; 3.36 at ss_cold, 2.21 at tt; missed
-   * - N_T:N_R copy ratio change over ictl and supply
-     - 0.2
+   * - Crossing
+     - dmu/dT at 27 C (1/C)
+     - Copy ratio change (%)
+     - Follower gate margin, Vds (V)
+     - Front-end ratio change
+     - Reference at 1 uA (MHz), worst f0/f
+     - Phase margin PTAT, CTAT (deg)
+     - Supply shift at 27 C (C)
+     - Start-up (us)
+   * - ss, 1.98 V, -20 C, R and C high
+     - 0.001672
      - 0.031
-     - %
-     - ss_cold; met
-   * - Follower gate headroom below the A2 output limit
-     - ≥ 0.1
-     - 0.364
-     - V
-     - ss_cold; met
-   * - Follower M5 drain-source voltage
-     - ≥ 0.1
-     - 0.239
-     - V
-     - ss_cold; met
-   * - Front-end current ratio change, 1.62 to 1.98 V
-     - 5e-4
+     - 0.727, 0.621
+     - 9.3e-5
+     - 3.41, 0.012
+     - 83.7, 93.2
+     - 0.11
+     - 31.0
+   * - ff, 1.62 V, 85 C, R and C low
+     - 0.001698
+     - 0.019
+     - 0.673, 0.823
      - 1.15e-4
-     -
-     - ff_hot, 85 C; met
-   * - VCO f0/f_R at -20, 27 and 85 C
-     - 0.001
-     - 0.032
-     -
-     - ss_cold, -20 C; 0.00044 at tt, 27 C; missed
+     - 4.91, 0.038
+     - 79.6, 86.8
+     - 0.09
+     - 20.0
+   * - ff, 1.98 V, 85 C, R and C high
+     - 0.001673
+     - 0.020
+     - 1.061, 1.202
+     - 9.8e-5
+     - 3.65, 0.005
+     - 82.9, 91.0
+     - 0.09
+     - 22.3
+   * - ss, 1.62 V, -20 C, R and C low
+     - 0.001697
+     - 0.029
+     - 0.343, 0.246
+     - 1.10e-4
+     - 4.37, 0.060
+     - 80.3, 89.2
+     - 0.15
+     - 32.9
+   * - sf, 1.8 V, 27 C
+     - 0.001686
+     - 0.023
+     - 0.714, 0.571
+     - 7.9e-5
+     - 3.86, 0.024
+     - 81.5, 90.9
+     - 0.13
+     - 32.8
+   * - fs, 1.8 V, 27 C
+     - 0.001683
+     - 0.025
+     - 0.657, 0.838
+     - 8.1e-5
+     - 4.36, 0.044
+     - 82.1, 90.2
+     - 0.12
+     - 24.0
 
-The analog power at ff_hot, 1.98 V and 85 C is 149.3 uW in the same
-conversion bench. The logic draws no current in co-simulation, so the counter's power is
-left to its flow estimate, which is not run yet.
+Every block works at every crossing and each figure meets the row or plan
+target that it belongs to, except f0/f, which misses its 0.001 there as at
+the locked corners. At the crossing's own temperature (-20 or 85 C) the
+reading moves 1.9 to 2.6 C across the supply range, because the bend of
+f(I) cancels only at 27 C. The supply row is specified at 27 C. Start-up
+reaches 33 us at ss with the passives low and at sf, against the 40 us
+limit, set by the temperature ring's ictl node, whose bias devices hold
+about 16,000 um^2 of gate.
 
-The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
-bench of the earlier run.
+7. Run times
+============
 
-.. image:: mu_vs_temperature.png
+Every simulation run of the sign-off must stay under a third of the tool's
+30-minute time-out on one core. The table below gives the longest run of each
+bench in the run named under it, from ``scripts/run_times.py``, which reads
+the run folders' file times.
 
-.. image:: trim_error.png
+SEE_TIMES
 
-6. Verification status
+8. Verification status
 ======================
 
-Every bench named above was run at tt, ss_cold and ff_hot, with the
-temperatures and the 10 mismatch seeds that its row names, on the schematic.
-The front end's own current ratio agrees across corners within 4e-4, so the
-rows that miss are set by the VCO pair. Its f0 is 0.04 % of f_R at tt and
-27 C but reaches 3.2 % at ss_cold. Its gain ratio has a sigma of 2.05 %
-(``signoff sim signoff/picket_therm.toml vco_mismatch --corner tt --samples
-12``, outside CI).
-
-Not run yet: the real-number model, the counter's flow, its reset test and
-self-checking bench on the model, the drawn and extracted core, the planted
-faults, and the runs at the crossings of the specification's ranges. Each is
-listed in ``signoff/pending``. The trim row of the specification is taken on
-the extracted core, which does not exist yet, so its figure here is the
-schematic's.
-
+SEE_STATUS

@@ -286,6 +286,20 @@ The 4/1 clamp is kept for its margin on the specification's trim row. The
 row stays open. A swing centred on vdd/2, so that both sources keep their
 room at every corner, is the next step.
 
+2.19 Start-up slowed by the matched bias devices
+------------------------------------------------
+
+With en low the ring's ictl node is pulled to vdd. When en rises, I_P must
+slew it down by about 0.65 V through the gates of the ictl diode, the starver
+bias, the replica source and the five pull-up sources, about 16,000 um^2 in
+all since the gain match of note 2.14. The enable case of the start-up bench
+now settles in 32.8 us at tt and -20 C and is still moving 46 us after en at
+ss_cold and -20 C, where the earlier ring took 25 us (``signoff sim
+signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``, schematic).
+The supply-ramp case settles in under 8 us, because ictl rises with vdd
+there. No fix is kept yet. A pull on ictl for the first microseconds after en
+rises, which must leave no leakage on ictl afterwards, is the next step.
+
 3. Counter
 ==========
 
@@ -389,3 +403,27 @@ The supply bench at ss_cold runs at 27 C with the resistors high and the
 supply at 1.62 V, where the reference ring ran at 2.9 MHz and a span of
 5 us held only 14 periods, so the row had no value. The spans now hold 18
 periods at 2.8 MHz, the lowest reference frequency of the crossings.
+
+5. Layout
+=========
+
+5.1 Ring nodes loaded by their wiring
+-------------------------------------
+
+The first drawing of the rings routed every ring node through the shared
+channels, with m3 trunks the height of the 488 um ring region and grounded
+shields beside them. The extracted nodes carried 133 to 163 fF of wiring
+against about 20 fF of their own, and the extracted rings ran at 0.6 MHz.
+Each node is now wired on its own m4 track next to its stages, with the
+enable holds moved into the stage that drives the node, which brings the
+wiring to 19 to 29 fF and the rings to 2.6 MHz at tt and 1.62 V, 2.2 MHz at
+1.98 V and 1.9 MHz at ss_cold and 1.98 V. That is still below the 3.5 MHz of
+the plan, and at those rates the trim and conversion runs on the extracted
+core take 681 s and over 800 s on one core. The sensor rows therefore stay on
+the schematic core. On the extracted core (with the rest schematic) the
+error after a 27 C trim was 0.47 C at tt, 1.38 C at ss_cold and 1.11 C at
+ff_hot, and the supply shift 0.09 C at tt and 0.12 C at ss_cold, with spans
+of 10 us after a 3 us skip (``signoff sim signoff/picket_therm.toml trim
+--corner tt,ss_cold,ff_hot`` with the core's layout key). Narrower stage
+columns, so that no node runs past its neighbours, and a ring sized with the
+drawn wiring in its schematic are the next steps.
