@@ -241,4 +241,47 @@ SEE_TIMES
 8. Verification status
 ======================
 
-SEE_STATUS
+The sign-off runs every row of the specification at tt, ss_cold and
+ff_hot, with the temperatures and the 10 mismatch seeds that its row names.
+The sensor rows run on the schematic core, with junction areas, and the drawn
+core is judged apart: zero DRC errors in KLayout's deck and in Magic's full
+rules, an LVS match in netgen, and the phase margin of both converter loops
+on its extracted netlist. Its two planted faults (the Miller capacitors at a
+quarter of their value, and the via stacks to the capacitors left out) are
+each caught, by the phase-margin row and by LVS.
+
+The drawn rings run at 1.9 to 2.6 MHz once extracted, against 3.5 to 5 MHz
+on the schematic, because of the wiring on their nodes, so the sensor rows
+are not yet taken on the extracted core. A run of the trim and supply benches
+on the extracted core, outside CI, gave the figures below (core extracted,
+bias, pnp pair and buffers schematic, spans of 10 us after a 3 us skip,
+``signoff sim signoff/picket_therm.toml trim --corner tt,ss_cold,ff_hot``
+and ``supply --corner tt,ss_cold`` with the core's layout key).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Error after one-point trim (C), extracted core
+     - 0.47
+     - 1.38
+     - 1.11
+   * - Reading shift from 1.62 to 1.98 V at 27 C (C), extracted core
+     - 0.09
+     - 0.12
+     - not run
+
+Outside CI, the gain ratio of the two rings with the input split has a
+sigma of 0.53 % over 12 samples at tt and 0.51 % over 10 samples at ff_hot
+(``signoff sim signoff/picket_therm.toml vco_mismatch --samples 12``,
+schematic).
+
+Not run or not built: the pulling run on the extracted rings, the
+real-number model and its agreement row, the counter's self-checking bench,
+reset test and flow, and the two planted faults in the model and the logic.
+Each is listed in ``signoff/pending`` with its reason, as are the rows that
+miss: start-up at ss_cold and -20 C, the error after trim over mismatch
+seeds, and the f0 rows.

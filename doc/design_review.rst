@@ -111,10 +111,12 @@ through both schemes.
        from the extracted core. Wiring that loads one ring 2 % more moves the
        error at 85 C by 1.2 C.
      - serious
-     - A core subcircuit that matches the drawn core, whose extracted netlist
-       the trim and model benches use at every corner. Not built yet: the
-       drawn core is later work.
-     - Listed in ``signoff/pending``
+     - ``picket_core`` matches the drawn core and passes DRC and LVS. Its
+       extracted rings run at 1.9 to 2.6 MHz, so the sensor rows still run
+       on the schematic core, and the extracted trim figures (at most
+       1.38 C) come from a run outside CI.
+     - ``signoff/picket_core.toml``; ``extracted_core`` in
+       ``signoff/pending``
    * - R2
      - The trim budget leaves out mismatch, whose temperature-dependent part
        a 27 C trim does not remove (about 0.7 C sigma at 85 C).
@@ -172,7 +174,8 @@ through both schemes.
        diode takes half of I_R, so both rings run at one current at 27 C,
        the counter halves its temperature count and the posts take mu as
        f_T/(2 f_R). The supply shift is now at most 0.12 C and the error
-       after trim at most 1.94 C (ss_cold), schematic.
+       after trim at most 1.94 C (ss_cold) on the schematic, and 0.12 C and
+       1.38 C on the extracted core outside CI (datasheet, section 8).
      - ``supply`` and ``trim`` rows at every corner
    * - E1
      - The split alone puts both rings near 2 MHz, so the 12 us spans and the
@@ -181,7 +184,10 @@ through both schemes.
      - The ring's copies take twice their share of the ictl current, so the
        reference runs at 3.5 to 4.2 MHz at the three corners. Every span
        holds 18 periods at 2.8 MHz, the slowest reference of the crossings.
-     - Every frequency bench at ss_cold; ``conversion`` rows
+       The extracted rings run at 1.9 to 2.6 MHz, which is still open
+       (design note 5.1).
+     - Every frequency bench at ss_cold; ``conversion`` rows;
+       ``extracted_core`` in ``signoff/pending``
    * - E2
      - f0 and K were fitted over 0.5 to 3 uA, where the rings no longer run.
      - moderate
@@ -194,9 +200,10 @@ through both schemes.
        flatten the reading around 27 C.
      - moderate
      - The drawn rings have no parallel runs between their nodes, a vss line
-       between them and their own supply straps. A run at 25.6 C, where
-       the rates are 0.2 % apart, shows the slips.
-     - ``make pulling`` on the extracted core, recorded in the datasheet
+       between them and their own supply straps. The extracted netlist holds
+       no capacitor between a node of one ring and a node of the other.
+     - ``make pulling`` (25.6 C, rates 0.2 % apart): not run yet on the
+       extracted rings, listed in ``signoff/pending``
    * - E4
      - code had no reset, so it was unknown in Icarus until the first capture.
      - moderate

@@ -138,15 +138,17 @@ def stacks(units, rail):
 # A net with buses in more than one group, a port and an exit each get an
 # m3 trunk left of x = 0. Exits run theirs up to the top edge and taps
 # down to the bottom edge. Pins on m3 (a subcell's own trunks) drop
-# straight onto their buses.
+# straight onto their buses. Quiet nets get tracks and trunk columns of
+# their own with an empty one on either side, to keep their capacitance low.
 
 
 class Floor:
-    def __init__(self, rows, ports=(), exits=(), taps=()):
+    def __init__(self, rows, ports=(), exits=(), taps=(), quiet=()):
         self.rows = rows
         self.ports = list(ports)
         self.exits = list(exits)
         self.taps = list(taps)
+        self.quiet = list(quiet)
         self.trunks = {}
 
     def _groups(self):
@@ -188,6 +190,8 @@ class Floor:
             ends = []
             assignment = {}
             for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
+                if net in self.quiet:
+                    continue
                 for number, end in enumerate(ends):
                     if end + 1.0 < low:
                         ends[number] = high
@@ -196,6 +200,12 @@ class Floor:
                 else:
                     assignment[net] = len(ends)
                     ends.append(high)
+            quiet = sorted(set(self.quiet) & spans.keys())
+            for net in quiet:
+                assignment[net] = len(ends) + 1
+                ends += [None, None]
+            if quiet:
+                ends.append(None)
             tracks[key] = (assignment, len(ends), spans)
 
         # rows bottom to top
@@ -236,7 +246,12 @@ class Floor:
             if net in spans:
                 spans[net] = (0.5, spans[net][1])
         columns, trunk_x = [], {}
+        for net in sorted(set(self.quiet) & spans.keys()):
+            trunk_x[net] = -1.0 - len(columns) * TRUNK_PITCH
+            columns += [float("inf"), float("inf")]
         for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
+            if net in self.quiet:
+                continue
             for number, end in enumerate(columns):
                 if end + 1.5 < low:
                     columns[number] = high
