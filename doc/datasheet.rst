@@ -36,7 +36,7 @@ schematic.
 .. image:: layout.png
 
 The picture above is drawn by ``scripts/plot_layout.py`` from the core's GDS,
-which ``layout/core.py`` writes (321 x 730 um).
+which ``layout/core.py`` writes (314 x 730 um, 0.230 mm^2).
 
 2. Pins
 =======
@@ -136,7 +136,162 @@ reading, about 0.3 C together.
 5. Characteristics
 ==================
 
-SEE_TABLE
+The table below gives every row of the specification and the design's own
+rows at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
+Every figure is from the schematic, with junction areas, taken from the run of ``.ci/run`` on a clean clone of commit 7e1876b on 2026-12-23 (``signoff run signoff/picket_therm.toml``, SIGNOFF OPEN).
+The last row is from the extracted core, in the same run of
+``signoff run signoff/picket_core.toml`` (SIGNOFF PASS). Rows that miss stay
+open in ``signoff/pending``. The extracted sensor figures are in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 9 7 21
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Status
+   * - Error after one-point trim at 27 C, -20 to 85 C
+     - ±3.0
+     - 0.06
+     - 1.94
+     - 0.83
+     - C
+     - met
+   * - Error before trim, 10 mismatch seeds a corner
+     - ±15
+     - 5.85
+     - 7.55
+     - 6.90
+     - C
+     - met
+   * - Reading shift from 1.62 to 1.98 V at 27 C
+     - 1.5
+     - 0.11
+     - 0.11
+     - 0.09
+     - C
+     - met
+   * - Conversion with a 128-cycle window, code against 128 mu
+     - ±1
+     - 0.41
+     - 0.06
+     - 0.65
+     - LSB
+     - met
+   * - Phase margin of the PTAT loop, loaded by its VCOs (worst of -20, 27, 85 C)
+     - ≥ 55
+     - 81.0
+     - 82.6
+     - 79.5
+     - deg
+     - met
+   * - Phase margin of the CTAT loop, loaded by its VCO
+     - ≥ 55
+     - 89.2
+     - 90.8
+     - 87.1
+     - deg
+     - met
+   * - Supply power during conversion, transistors only
+     - 340
+     - 115.2
+     - 
+     - 
+     - uW
+     - met at tt
+   * - Start-up from en, every current within 1 % (worst of -20 and 85 C)
+     - 40
+     - 32.8
+     - no value
+     - 24.2
+     - us
+     - missed at ss_cold, -20 C
+   * - Model agreement with the extracted transistors
+     - 1.0
+     - 
+     - 
+     - 
+     - C
+     - not built yet
+   * - Error after trim, stretch
+     - ±1.5
+     - 0.06
+     - 1.94
+     - 0.83
+     - C
+     - missed at ss_cold
+   * - Quantisation step, 4096 window, stretch
+     - 0.15
+     - 
+     - 
+     - 
+     - C
+     - not built yet (0.150 C from S)
+   * - Error after trim for each of 10 mismatch seeds
+     - ±3.0
+     - 1.59
+     - 2.55
+     - 3.93
+     - C
+     - missed at ff_hot
+   * - N_T:N_R copy ratio change over ictl and supply
+     - 0.2
+     - 0.024
+     - 0.031
+     - 0.019
+     - %
+     - met
+   * - Follower gate headroom below the A2 output limit
+     - ≥ 0.1
+     - 0.685
+     - 0.364
+     - 1.035
+     - V
+     - met
+   * - Follower M5 drain-source voltage
+     - ≥ 0.1
+     - 0.702
+     - 0.261
+     - 1.183
+     - V
+     - met
+   * - Front-end current ratio change, 1.62 to 1.98 V
+     - 5e-4
+     - 1.1e-4
+     - 1.1e-4
+     - 1.1e-4
+     - 
+     - met
+   * - VCO f0/f at 1 uA, worst of -20, 27 and 85 C
+     - 0.001
+     - 0.017
+     - 0.056
+     - 0.0065
+     - 
+     - missed
+   * - Phase margin of the worse loop, extracted core alone
+     - ≥ 55
+     - 80.7
+     - 81.9
+     - 79.8
+     - deg
+     - met (extracted)
+
+The analog power is 80.3 uW at ss_cold and 174.0 uW at ff_hot in the same
+conversion bench. The logic draws no current in co-simulation, so the
+counter's power is left to its flow estimate, which is not run yet.
+
+The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
+bench of the same run.
+
+.. image:: mu_vs_temperature.png
+
+.. image:: trim_error.png
 
 6. Crossings
 ============
@@ -236,7 +391,57 @@ Every simulation run of the sign-off must stay under a third of the tool's
 bench in the run named under it, from ``scripts/run_times.py``, which reads
 the run folders' file times.
 
-SEE_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - Where
+   * - convert
+     - 3
+     - 390
+     - ff_hot
+   * - startup
+     - 6
+     - 316
+     - ff_hot, -20 C
+   * - trim
+     - 3
+     - 255
+     - ff_hot
+   * - copy_ratio
+     - 3
+     - 134
+     - ss_cold
+   * - untrimmed
+     - 30
+     - 103
+     - ff_hot, seed 6
+   * - vco_fi
+     - 3
+     - 78
+     - tt
+   * - supply
+     - 3
+     - 56
+     - ff_hot
+   * - core_loop
+     - 18
+     - 26
+     - ff_hot, -20 C
+   * - loop
+     - 9
+     - 14
+     - ff_hot, -20 C
+   * - front_end_supply, follower_margin
+     - 12
+     - 6
+     - tt
+
+These are wall times of the run of ``.ci/run`` on a clean clone of commit 7e1876b on 2026-12-23 (``signoff run signoff/picket_therm.toml``, SIGNOFF OPEN), with up to eight runs at once on
+eight cores, so each run had about one core. The whole ``.ci/run`` took 18.8
+minutes and 112 CPU-minutes. The longest run, 390 s, is 22 % of the time-out.
 
 8. Verification status
 ======================
