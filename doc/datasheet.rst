@@ -304,8 +304,7 @@ configuration with these corners alone). The table gives the figures.
 The crossings are ss at -20 C and 1.98 V with the passives high, ff at 85 C
 and 1.62 V with the passives low, each extreme corner with its passives
 swapped, and sf and fs at 27 C and 1.8 V. The supply shift is taken at 27 C,
-as its row is, by ``signoff sim build/crossings/picket_crossings.toml supply
---at temp=27 --schematic``.
+as its row is, and every other bench at the crossing's own temperature.
 
 .. list-table::
    :header-rows: 1

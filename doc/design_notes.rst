@@ -427,3 +427,11 @@ of 10 us after a 3 us skip (``signoff sim signoff/picket_therm.toml trim
 --corner tt,ss_cold,ff_hot`` with the core's layout key). Narrower stage
 columns, so that no node runs past its neighbours, and a ring sized with the
 drawn wiring in its schematic are the next steps.
+
+5.2 Long pmos fingers against the latch-up rule
+-----------------------------------------------
+
+The ring's long pmos devices were first drawn with fingers over 29 um wide,
+which Magic's full rules refused (LU.3), because the middle of a source or
+drain then lay more than 15 um from the n-well tap. Every long pmos finger is
+now 29 um wide or less, with more fingers in its place.

@@ -44,10 +44,15 @@ def span_threshold(record, start, stop):
     return threshold(inside)
 
 
+def rate_ratio(ring_t, ring_r, start, stop=None):
+    """f_T/f_R over one span, at the mid-swing of the reference ring there."""
+    high = ring_r[0][-1] if stop is None else stop
+    return measure.ratio(ring_t, ring_r, span_threshold(ring_r, start, high), start=start, stop=stop)
+
+
 def mu_from_rings(ring_t, ring_r, start, stop=None):
     """mu = f_T/(2 f_R), because the reference ring runs on half of I_R."""
-    high = ring_r[0][-1] if stop is None else stop
-    return measure.ratio(ring_t, ring_r, span_threshold(ring_r, start, high), start=start, stop=stop) / REFERENCE_SPLIT
+    return rate_ratio(ring_t, ring_r, start, stop) / REFERENCE_SPLIT
 
 
 def mu_from_file(path):
@@ -110,12 +115,11 @@ def pulling(folder):
     """Rate ratio of the two rings over the whole run and in each third, and the slips between them."""
     ring_t, ring_r = measure.read_wrdata(folder / "pulling.txt", 2)
     start, stop = SKIP_S, ring_r[0][-1]
-    whole = mu_from_rings(ring_t, ring_r, start) * REFERENCE_SPLIT
-    print_figure("ratio", whole)
+    print_figure("ratio", rate_ratio(ring_t, ring_r, start))
     third = (stop - start) / 3
     for index in range(3):
         low = start + index * third
-        print_figure(f"ratio_{index + 1}", mu_from_rings(ring_t, ring_r, low, low + third) * REFERENCE_SPLIT)
+        print_figure(f"ratio_{index + 1}", rate_ratio(ring_t, ring_r, low, low + third))
     threshold = span_threshold(ring_r, start, stop)
     edges_t = measure.edges(*ring_t, threshold)
     edges_r = measure.edges(*ring_r, threshold)

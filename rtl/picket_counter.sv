@@ -141,8 +141,8 @@ module picket_counter #(
 
     assign capture = closed_sync[1] && gate_seen_high && !gate_seen_sync[1];
     assign timeout = timer_full;
-    // The reference ring runs on half of its current, so the temperature ring
-    // gives about two cycles for every window cycle of mu; the count is halved.
+    // The reference ring runs on half of I_R, so the window holds about
+    // 2 N mu temperature cycles and the code takes half the count.
     assign trimmed = $signed({3'b000, count[COUNT_WIDTH-1:1]}) + SUM_WIDTH'($signed(trim));
 
     always_ff @(posedge clk or negedge rst_clk_n) begin

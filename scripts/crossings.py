@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -26,6 +25,9 @@ CROSSINGS = [
 
 BENCHES = ["pnp_pair", "copy_ratio", "follower_margin", "front_end_supply", "vco_fi", "loop", "supply", "startup"]
 
+# The supply row is specified at 27 C, so its bench runs there at every crossing.
+OPTIONS = {"supply": ["--at", "temp=27"]}
+
 
 def configuration():
     """picket_therm.toml with the crossings as its only corners, and none of its rows."""
@@ -39,15 +41,6 @@ def configuration():
             lines += [f'res     = "{passives}"', f'cap     = "{passives}"']
         lines.append("")
     return "\n".join(lines) + body
-
-
-def figures(folder):
-    rows = {}
-    for path in sorted(folder.glob("**/values.csv")):
-        with path.open() as handle:
-            for row in csv.DictReader(handle):
-                rows.setdefault(row.get("corner", ""), []).append(row)
-    return rows
 
 
 def main(argv=None):
@@ -64,7 +57,7 @@ def main(argv=None):
     failed = []
     for bench in args.benches:
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corners, "--schematic",
-                   "-j", args.jobs, "--out", str((FOLDER / bench).relative_to(ROOT))]
+                   "-j", args.jobs, "--out", str((FOLDER / bench).relative_to(ROOT)), *OPTIONS.get(bench, [])]
         print("$", " ".join(command), flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (FOLDER / f"{bench}.log").write_text(done.stdout + done.stderr)
