@@ -142,6 +142,28 @@ def stacks(units, rail):
 # their own with an empty one on either side, to keep their capacitance low.
 
 
+def left_edge(spans, gap, used=(), skip=()):
+    """Track of each net by the left-edge rule, and the end of every track.
+
+    Nets are taken in the order of their spans, and each goes on the first
+    track that ends more than gap before it starts.
+    """
+    ends = list(used)
+    track = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
+        if net in skip:
+            continue
+        for number, end in enumerate(ends):
+            if end + gap < low:
+                ends[number] = high
+                track[net] = number
+                break
+        else:
+            track[net] = len(ends)
+            ends.append(high)
+    return track, ends
+
+
 class Floor:
     def __init__(self, rows, ports=(), exits=(), taps=(), quiet=()):
         self.rows = rows
@@ -187,19 +209,7 @@ class Floor:
                 spans[net] = (min(low, x), max(high, x))
             for net in trunked & spans.keys():
                 spans[net] = (-1e9, spans[net][1])
-            ends = []
-            assignment = {}
-            for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
-                if net in self.quiet:
-                    continue
-                for number, end in enumerate(ends):
-                    if end + 1.0 < low:
-                        ends[number] = high
-                        assignment[net] = number
-                        break
-                else:
-                    assignment[net] = len(ends)
-                    ends.append(high)
+            assignment, ends = left_edge(spans, 1.0, skip=self.quiet)
             quiet = sorted(set(self.quiet) & spans.keys())
             for net in quiet:
                 assignment[net] = len(ends) + 1
@@ -249,16 +259,7 @@ class Floor:
         for net in sorted(set(self.quiet) & spans.keys()):
             trunk_x[net] = -1.0 - len(columns) * TRUNK_PITCH
             columns += [float("inf"), float("inf")]
-        for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1]):
-            if net in self.quiet:
-                continue
-            for number, end in enumerate(columns):
-                if end + 1.5 < low:
-                    columns[number] = high
-                    break
-            else:
-                number = len(columns)
-                columns.append(high)
+        for net, number in left_edge(spans, 1.5, used=columns, skip=self.quiet)[0].items():
             trunk_x[net] = -1.0 - number * TRUNK_PITCH
         for net, (low, high) in spans.items():
             x = trunk_x[net]

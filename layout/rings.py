@@ -6,7 +6,7 @@ import math
 
 import gdstk
 
-from core import TRUNK_WIDTH, Floor, Item, halves, mim, mos
+from core import TRUNK_WIDTH, Floor, Item, halves, left_edge, mim, mos
 from devices import label, rect, via, wire
 
 # ---------------------------------------------------------------------------
@@ -313,18 +313,7 @@ def hops(cell, columns):
         for x, y, _, net, _ in item.nodes:
             ends.setdefault(net, []).append((item.x + x, item.y + y))
     spans = {net: (min(x for x, _ in pins), max(x for x, _ in pins)) for net, pins in ends.items()}
-    tracks = []
-    level = {}
-    for net in sorted(spans, key=lambda net: spans[net]):
-        low, high = spans[net]
-        for number, end in enumerate(tracks):
-            if end + 1.0 < low:
-                tracks[number] = high
-                level[net] = number
-                break
-        else:
-            level[net] = len(tracks)
-            tracks.append(high)
+    level = left_edge(spans, 1.0)[0]
 
     half = TRUNK_WIDTH / 2
     for net, pins in ends.items():
