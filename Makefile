@@ -56,11 +56,11 @@ convert: rtl
 # Runs too long for CI, recorded in the datasheet
 # ---------------------------------------------------------------------------
 
-crossings:
+crossings: gds
 	$(PYTHON) scripts/crossings.py
 
 pulling: gds
-	$(SIGNOFF) sim signoff/picket_therm.toml pulling --corner tt --out build/pulling
+	$(SIGNOFF) sim signoff/picket_therm.toml pulling --corner tt --at temp=25.7 --out build/pulling
 
 clean:
 	rm -rf build

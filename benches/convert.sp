@@ -23,9 +23,10 @@ vdig  vdig  0  {vdd}
 * Clock and enable
 * ---------------------------------------------------------------------------
 
-vclk   clk_src  0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
-rclk   clk_src  clk_in  300
-xclk   clk_in   0 0 vdig vdig  clk     sky130_fd_sc_hd__buf_2
+* The clock is a digital source, so that its edges set no analog time steps.
+vclk_rate  clk_rate  0  1
+aclk       clk_rate  d_clk  clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180)
 
 * The analog blocks are enabled from the operating point, which the start-up
 * bench covers apart, so the rings settle while the counter is held in reset.
@@ -60,7 +61,7 @@ xbuf_r  fout_r  0 0 vdig vdig  fout_r_dig  sky130_fd_sc_hd__buf_2
 .model counter   d_cosim(simulation="ivlng"
 +                        sim_args=["$ROOT/build/rtl/picket_counter_w7.vvp"])
 
-abridge_in  [clk en fout_t_dig fout_r_dig 0]  [d_clk d_en d_fout_t d_fout_r d_zero]  to_logic
+abridge_in  [en fout_t_dig fout_r_dig 0]  [d_en d_fout_t d_fout_r d_zero]  to_logic
 
 acounter  [d_clk d_en d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_fout_t d_fout_r]
 +         [d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
@@ -100,7 +101,15 @@ set num_threads=1
 save v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
+
+* The run ends 0.2 us after done rises, at the latest at 48 us, the slowest
+* corner's conversion with room to spare.
+stop when v(done) > 0.9
 tran 2n 48u
+delete all
+let tdone = time[length(time) - 1] + 0.2u
+stop when time > $&tdone
+resume
 wrdata convert.txt v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)

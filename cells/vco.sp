@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * vco.sp   current-starved five-stage ring oscillator
 * ---------------------------------------------------------------------------
-* Each stage integrates a constant pull-up current of about 0.45 I on its node
-* and steers a pull-down current of about 1.1 I onto the node or into a dump,
+* Each stage integrates a constant pull-up current of about 0.8 I on its node
+* and steers a pull-down current of about 2 I onto the node or into a dump,
 * where I is the current drawn out of ictl. The node swings between a low
 * level set by the steering dump and a high level set by a pmos clamp. Both levels move with ln(I) by the same Vgs, because the dump
 * gate gn comes from a replica stack of the clamp and dump devices at the
@@ -12,7 +12,7 @@
 * steered stage
 * ---------------------------------------------------------------------------
 .subckt vco_stage vdd vss in out ictl ngate gn gh
-xpu  pu  ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ pull-up source, sets about 0.45 I; long, since its offset does not average out of K
+xpu  pu  ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ pull-up source, sets about 0.8 I; long, since its offset does not average out of K
 xps  out ictl pu   vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ self-cascode at 4.6 times the W/L above, so only a small drain sits on the ring node
 xn1  out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as the dump, so tn follows the input by the fall swing
 xn2a vdd gn   ta   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ dump, sets the low level gn - Vgs
@@ -20,10 +20,10 @@ xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.34
 xn2c vdd gn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dense cascode, keeps the starver drain off tn
-xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ pull-down about 1.1 I in two bias units
+xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ pull-down about 2 I in two bias units
 xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ high clamp, body on its source like its replica; W/L 4 keeps 0.2 V for the pull-up at ss_cold
-xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node capacitance, 4.1 MHz at 1 uA
+xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node capacitance; the drawn wiring adds about as much again
 .ends vco_stage
 
 * ---------------------------------------------------------------------------
@@ -65,14 +65,14 @@ xhold4 n4   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xhold5 out  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ictl diode
-xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=20 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ W/L 12 holds Vsg at 0.65 V at ss cold and 1 uA; area, because its offset moves K directly
+xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take twice the current that a W/L 12 diode gave them and the drawn ring runs near 4.5 MHz
 
 * nmos starver bias
 * Bias units are identical devices, never the same W/L at another length:
 * the threshold shift between lengths changes a weak-inversion ratio by tens
 * of percent. The pull-up source in the stages shares the diode's bin, and
 * its ratio is set for the least K mismatch, see section 2 of the notes.
-xpc1 ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ 0.56 I each, so K is doubled against a W/L 12 diode; long for matching
+xpc1 ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ I each; long for matching
 xpc2 ngate ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58
 xnd1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same unit as the pull-downs
 xnd2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58

@@ -83,8 +83,9 @@ en must be held low for at least two clock cycles after VDD is valid,
 because it is the only reset of the counter. code and done read 0 while en is
 low. When en rises, the bias, both converters and both VCOs start, and the
 counter waits 512 clock cycles (51.2 us). It then opens a window on a
-reference edge and closes it exactly 4096 reference edges later, about 1 ms
-at 4 MHz. The temperature counter counts while a two-flop synchronised copy
+reference edge and closes it exactly 4096 reference edges later, 0.96 ms
+with the extracted reference at 4.25 MHz (tt), 1.10 ms at ss_cold and
+0.81 ms at ff_hot. The temperature counter counts while a two-flop synchronised copy
 of the window is high, so both ends carry the same latency. The clock domain
 captures the count once the window has closed and the synchronised
 temperature gate has been seen high and then low, and then raises done. The
@@ -103,8 +104,9 @@ The reading in C is
 
 with C0, S and Q fitted at the typical corner (tt, 1.8 V) by
 ``scripts/fit_reading.py``, which writes them to
-``picket/reading_constants.py``. The values below are from the schematic
-trim bench at tt.
+``picket/reading_constants.py``. The values below are from the trim bench
+at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
+--corner tt``, read by ``scripts/fit_reading.py --run``).
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +115,13 @@ trim bench at tt.
      - Value
      - Meaning
    * - C0
-     - 2061.12
+     - 2060.23
      - code at 27 C
    * - S
-     - 6.6523 LSB/C
-     - slope at 27 C (one LSB is 0.150 C)
+     - 6.5885 LSB/C
+     - slope at 27 C (one LSB is 0.152 C)
    * - Q
-     - -6.57e-6 C/LSB^2
+     - -5.85e-6 C/LSB^2
      - curvature
 
 The trim is a single conversion at a known 27 C:
@@ -128,7 +130,7 @@ The trim is a single conversion at a known 27 C:
 2. Compute trim = round(C0 - code), held to -128 to 127.
 3. Drive the trim pins with that value for every later conversion.
 
-One trim step is one LSB, 0.150 C. The error rows below take the code as
+One trim step is one LSB, 0.152 C. The error rows below take the code as
 4096 mu from the frequency benches and include the rounding of the trim. A
 product reading adds one count of quantisation at the trim and one at the
 reading, about 0.3 C together.
@@ -139,10 +141,15 @@ reading, about 0.3 C together.
 The table below gives every row of the specification and the design's own
 rows at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
-Every figure is from the schematic, with junction areas, taken from the run of ``.ci/run`` on a clean clone of commit 7e1876b on 2026-12-23 (``signoff run signoff/picket_therm.toml``, SIGNOFF OPEN).
-The last row is from the extracted core, in the same run of
-``signoff run signoff/picket_core.toml`` (SIGNOFF PASS). Rows that miss stay
-open in ``signoff/pending``. The extracted sensor figures are in section 8.
+The sensor rows run on the extracted core, with the pnp pair, the bias and
+the level buffers from their schematics. Rows marked schematic run their
+blocks' schematics. The figures are from ``signoff run
+signoff/picket_therm.toml`` on 2026-12-23. The start-up figures come from
+``signoff sim signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``,
+run after the start-up deck's ramp case was cut to 25 us (design note 4.11).
+The last row is from ``signoff run signoff/picket_core.toml`` on the same
+day (SIGNOFF PASS). Rows that miss
+stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,60 +164,60 @@ open in ``signoff/pending``. The extracted sensor figures are in section 8.
      - Status
    * - Error after one-point trim at 27 C, -20 to 85 C
      - ±3.0
-     - 0.06
-     - 1.94
-     - 0.83
+     - 0.07
+     - 2.39
+     - 0.98
      - C
      - met
    * - Error before trim, 10 mismatch seeds a corner
      - ±15
-     - 5.85
-     - 7.55
-     - 6.90
+     - 8.55
+     - 11.57
+     - 9.78
      - C
      - met
    * - Reading shift from 1.62 to 1.98 V at 27 C
      - 1.5
+     - 0.14
+     - 0.14
      - 0.11
-     - 0.11
-     - 0.09
      - C
      - met
    * - Conversion with a 128-cycle window, code against 128 mu
      - ±1
-     - 0.41
-     - 0.06
-     - 0.65
+     - 0.40
+     - 0.22
+     - 0.59
      - LSB
      - met
    * - Phase margin of the PTAT loop, loaded by its VCOs (worst of -20, 27, 85 C)
      - ≥ 55
-     - 81.0
-     - 82.6
-     - 79.5
+     - 80.5
+     - 82.0
+     - 79.0
      - deg
      - met
    * - Phase margin of the CTAT loop, loaded by its VCO
      - ≥ 55
-     - 89.2
-     - 90.8
-     - 87.1
+     - 87.2
+     - 88.9
+     - 85.0
      - deg
      - met
    * - Supply power during conversion, transistors only
      - 340
-     - 115.2
+     - 139.3
      - 
      - 
      - uW
      - met at tt
    * - Start-up from en, every current within 1 % (worst of -20 and 85 C)
      - 40
-     - 32.8
-     - no value
-     - 24.2
+     - 30.7
+     - 39.3
+     - 23.0
      - us
-     - missed at ss_cold, -20 C
+     - met
    * - Model agreement with the extracted transistors
      - 1.0
      - 
@@ -220,9 +227,9 @@ open in ``signoff/pending``. The extracted sensor figures are in section 8.
      - not built yet
    * - Error after trim, stretch
      - ±1.5
-     - 0.06
-     - 1.94
-     - 0.83
+     - 0.07
+     - 2.39
+     - 0.98
      - C
      - missed at ss_cold
    * - Quantisation step, 4096 window, stretch
@@ -231,47 +238,47 @@ open in ``signoff/pending``. The extracted sensor figures are in section 8.
      - 
      - 
      - C
-     - not built yet (0.150 C from S)
+     - not built yet (0.152 C from S)
    * - Error after trim for each of 10 mismatch seeds
      - ±3.0
-     - 1.59
-     - 2.55
-     - 3.93
+     - 1.26
+     - 4.87
+     - 2.28
      - C
-     - missed at ff_hot
-   * - N_T:N_R copy ratio change over ictl and supply
+     - missed at ss_cold
+   * - N_T:N_R copy ratio change over ictl and supply (schematic)
      - 0.2
      - 0.024
      - 0.031
      - 0.019
      - %
      - met
-   * - Follower gate headroom below the A2 output limit
+   * - Follower gate headroom below the A2 output limit (schematic)
      - ≥ 0.1
-     - 0.685
+     - 0.684
      - 0.364
-     - 1.035
+     - 1.034
      - V
      - met
-   * - Follower M5 drain-source voltage
+   * - Follower M5 drain-source voltage (schematic)
      - ≥ 0.1
-     - 0.702
-     - 0.261
-     - 1.183
+     - 0.665
+     - 0.229
+     - 1.140
      - V
      - met
-   * - Front-end current ratio change, 1.62 to 1.98 V
+   * - Front-end current ratio change, 1.62 to 1.98 V (schematic)
      - 5e-4
-     - 1.1e-4
-     - 1.1e-4
-     - 1.1e-4
+     - 8.3e-5
+     - 9.3e-5
+     - 1.2e-4
      - 
      - met
-   * - VCO f0/f at 1 uA, worst of -20, 27 and 85 C
+   * - VCO f0/f at 1 uA, worst of -20, 27 and 85 C (schematic ring)
      - 0.001
-     - 0.017
-     - 0.056
-     - 0.0065
+     - 0.027
+     - 0.069
+     - 0.024
      - 
      - missed
    * - Phase margin of the worse loop, extracted core alone
@@ -280,9 +287,9 @@ open in ``signoff/pending``. The extracted sensor figures are in section 8.
      - 81.9
      - 79.8
      - deg
-     - met (extracted)
+     - met
 
-The analog power is 80.3 uW at ss_cold and 174.0 uW at ff_hot in the same
+The analog power is 98.9 uW at ss_cold and 205.3 uW at ff_hot in the same
 conversion bench. The logic draws no current in co-simulation, so the
 counter's power is left to its flow estimate, which is not run yet.
 
@@ -297,9 +304,11 @@ bench of the same run.
 ============
 
 Each block's shortest bench was run once at the crossings of the
-specification's ranges, on the schematic, by ``make crossings``
-(``scripts/crossings.py``, which runs ``signoff sim`` on a copy of the
-configuration with these corners alone). The table gives the figures.
+specification's ranges by ``make crossings`` (``scripts/crossings.py``, which
+runs ``signoff sim`` on a copy of the configuration with these corners
+alone) on 2026-12-23. The loop, supply and start-up benches ran on the
+extracted core. The f(I) bench runs the schematic ring, and the front-end
+benches run their blocks' schematics. The table gives the figures.
 
 The crossings are ss at -20 C and 1.98 V with the passives high, ff at 85 C
 and 1.62 V with the passives low, each extreme corner with its passives
@@ -314,81 +323,78 @@ as its row is, and every other bench at the crossing's own temperature.
      - Copy ratio change (%)
      - Follower gate margin, Vds (V)
      - Front-end ratio change
-     - Reference at 1 uA (MHz), worst f0/f
+     - Schematic ring at 1 uA (MHz), worst f0/f
      - Phase margin PTAT, CTAT (deg)
      - Supply shift at 27 C (C)
      - Start-up (us)
    * - ss, 1.98 V, -20 C, R and C high
      - 0.001672
      - 0.031
-     - 0.727, 0.621
+     - 0.727, 0.589
      - 9.3e-5
-     - 3.41, 0.012
-     - 83.7, 93.2
-     - 0.11
-     - 31.0
+     - 6.00, 0.021
+     - 83.0, 91.7
+     - 0.14
+     - 37.3
    * - ff, 1.62 V, 85 C, R and C low
      - 0.001698
      - 0.019
-     - 0.673, 0.823
+     - 0.672, 0.780
      - 1.15e-4
-     - 4.91, 0.038
-     - 79.6, 86.8
-     - 0.09
-     - 20.0
+     - 8.55, 0.058
+     - 79.2, 84.7
+     - 0.11
+     - 21.6
    * - ff, 1.98 V, 85 C, R and C high
      - 0.001673
      - 0.020
-     - 1.061, 1.202
+     - 1.061, 1.161
      - 9.8e-5
-     - 3.65, 0.005
-     - 82.9, 91.0
-     - 0.09
-     - 22.3
+     - 6.51, 0.018
+     - 82.4, 89.2
+     - 0.10
+     - 23.0
    * - ss, 1.62 V, -20 C, R and C low
      - 0.001697
      - 0.029
-     - 0.343, 0.246
+     - 0.343, 0.213
      - 1.10e-4
-     - 4.37, 0.060
-     - 80.3, 89.2
-     - 0.15
-     - 32.9
+     - 7.45, 0.072
+     - 80.4, 87.5
+     - 0.18
+     - 32.4
    * - sf, 1.8 V, 27 C
      - 0.001686
      - 0.023
-     - 0.714, 0.571
+     - 0.713, 0.535
      - 7.9e-5
-     - 3.86, 0.024
-     - 81.5, 90.9
-     - 0.13
-     - 32.8
+     - 6.76, 0.039
+     - 80.9, 89.1
+     - 0.18
+     - 30.7
    * - fs, 1.8 V, 27 C
      - 0.001683
      - 0.025
-     - 0.657, 0.838
-     - 8.1e-5
-     - 4.36, 0.044
-     - 82.1, 90.2
-     - 0.12
-     - 24.0
+     - 0.657, 0.800
+     - 8.2e-5
+     - 7.61, 0.063
+     - 81.6, 88.6
+     - 0.15
+     - 23.0
 
-Every block works at every crossing and each figure meets the row or plan
+Every block works at every crossing, and each figure meets the row or plan
 target that it belongs to, except f0/f, which misses its 0.001 there as at
-the locked corners. At the crossing's own temperature (-20 or 85 C) the
-reading moves 1.9 to 2.6 C across the supply range, because the bend of
-f(I) cancels only at 27 C. The supply row is specified at 27 C. Start-up
-reaches 33 us at ss with the passives low and at sf, against the 40 us
-limit, set by the temperature ring's ictl node, whose bias devices hold
-about 16,000 um^2 of gate.
+the sign-off corners. The schematic ring carries no wiring, so it runs about
+1.7 times faster than the drawn one. Start-up is slowest at ss, -20 C and
+1.98 V (37.3 us against the 40 us limit), set by the temperature ring's
+ictl node, whose bias devices hold about 14,300 um^2 of gate.
 
 7. Run times
 ============
 
 Every simulation run of the sign-off must stay under a third of the tool's
 30-minute time-out on one core. The table below gives the longest run of each
-bench in the run named under it, from ``scripts/run_times.py``, which reads
-the run folders' file times.
+bench, from ``scripts/run_times.py``, which reads the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -397,95 +403,86 @@ the run folders' file times.
      - Runs
      - Longest run (s)
      - Where
-   * - convert
-     - 3
-     - 390
-     - ff_hot
    * - startup
      - 6
-     - 316
+     - 490
      - ff_hot, -20 C
    * - trim
      - 3
-     - 255
+     - 469
      - ff_hot
-   * - copy_ratio
+   * - convert
      - 3
-     - 134
-     - ss_cold
+     - 336
+     - ff_hot
    * - untrimmed
      - 30
-     - 103
-     - ff_hot, seed 6
+     - 190
+     - tt, sample 9
+   * - copy_ratio
+     - 3
+     - 145
+     - ss_cold
    * - vco_fi
      - 3
-     - 78
-     - tt
+     - 99
+     - ff_hot
    * - supply
      - 3
-     - 56
-     - ff_hot
+     - 95
+     - tt
    * - core_loop
      - 18
      - 26
-     - ff_hot, -20 C
+     - tt, 27 C
    * - loop
      - 9
-     - 14
-     - ff_hot, -20 C
+     - 19
+     - ss_cold, -20 C
    * - front_end_supply, follower_margin
      - 12
-     - 6
-     - tt
+     - 9
+     - ss_cold
 
-These are wall times of the run of ``.ci/run`` on a clean clone of commit 7e1876b on 2026-12-23 (``signoff run signoff/picket_therm.toml``, SIGNOFF OPEN), with up to eight runs at once on
-eight cores, so each run had about one core. The whole ``.ci/run`` took 18.8
-minutes and 112 CPU-minutes. The longest run, 390 s, is 22 % of the time-out.
+The start-up times are from ``signoff sim signoff/picket_therm.toml startup
+--corner tt,ss_cold,ff_hot`` with six runs at once, the core_loop times from
+``signoff run signoff/picket_core.toml``, and the rest from ``signoff run
+signoff/picket_therm.toml``, which ran up to ten simulations at once on eight
+cores, all on 2026-12-23. The longest run, 490 s, is 27 % of the time-out.
+The pulling run, which CI does not make, takes 46 minutes.
 
 8. Verification status
 ======================
 
 The sign-off runs every row of the specification at tt, ss_cold and
 ff_hot, with the temperatures and the 10 mismatch seeds that its row names.
-The sensor rows run on the schematic core, with junction areas, and the drawn
-core is judged apart: zero DRC errors in KLayout's deck and in Magic's full
-rules, an LVS match in netgen, and the phase margin of both converter loops
-on its extracted netlist. Its two planted faults (the Miller capacitors at a
+The sensor rows run on the extracted core, and the drawn core is also judged
+alone: zero DRC errors in KLayout's deck and in Magic's full rules, an LVS
+match in netgen, and the phase margin of both converter loops on its
+extracted netlist. Its two planted faults (the Miller capacitors at a
 quarter of their value, and the via stacks to the capacitors left out) are
-each caught, by the phase-margin row and by LVS.
-
-The drawn rings run at 1.9 to 2.6 MHz once extracted, against 3.5 to 5 MHz
-on the schematic, because of the wiring on their nodes, so the sensor rows
-are not yet taken on the extracted core. A run of the trim and supply benches
-on the extracted core, outside CI, gave the figures below (core extracted,
-bias, pnp pair and buffers schematic, spans of 10 us after a 3 us skip,
-``signoff sim signoff/picket_therm.toml trim --corner tt,ss_cold,ff_hot``
-and ``supply --corner tt,ss_cold`` with the core's layout key).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Error after one-point trim (C), extracted core
-     - 0.47
-     - 1.38
-     - 1.11
-   * - Reading shift from 1.62 to 1.98 V at 27 C (C), extracted core
-     - 0.09
-     - 0.12
-     - not run
+each caught, by the phase-margin row and by LVS. The f(I) rows run the
+schematic ring, which carries none of the drawn wiring, and the front-end
+rows run their blocks' schematics.
 
 Outside CI, the gain ratio of the two rings with the input split has a
-sigma of 0.53 % over 12 samples at tt and 0.51 % over 10 samples at ff_hot
-(``signoff sim signoff/picket_therm.toml vco_mismatch --samples 12``,
-schematic).
+sigma of 0.49 % over 12 samples at tt (``signoff sim
+signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
+schematic ring).
 
-Not run or not built: the pulling run on the extracted rings, the
-real-number model and its agreement row, the counter's self-checking bench,
-reset test and flow, and the two planted faults in the model and the logic.
-Each is listed in ``signoff/pending`` with its reason, as are the rows that
-miss: start-up at ss_cold and -20 C, the error after trim over mismatch
-seeds, and the f0 rows.
+The pulling run feeds the extracted rings from the sensor at 25.7 C on the
+typical corner, where their rates are 0.2 % apart, for 400 us (``make
+pulling``, 46 minutes on one core on 2026-12-23). The ratio of the rates is
+1.00208 over the run and 1.00207, 1.00207 and 1.00210 in its thirds, with 4
+slips of one ring against the other. The short trim runs at 25 and 27 C give
+1.00188 at 25.7 C by interpolation. A pair pulled into lock would read
+exactly 1, so the rings do not pull. The extracted netlist holds no
+capacitor between the ring nodes of the two rings. A ring node couples by
+0.02 fF to each of two pull-up source nodes of the other ring, and by
+0.11 fF to ictl_r.
+
+Not built: the real-number model and its agreement row, the counter's
+self-checking bench, reset test and flow, and the two planted faults in the
+model and the logic. Each is listed in ``signoff/pending`` with its reason,
+as are the rows that miss: the error after trim over mismatch seeds at
+ss_cold and the f0 rows.

@@ -300,6 +300,13 @@ The supply-ramp case settles in under 8 us, because ictl rises with vdd
 there. No fix is kept yet. A pull on ictl for the first microseconds after en
 rises, which must leave no leakage on ictl afterwards, is the next step.
 
+The ictl diode is now one bias unit (note 5.3), which takes the gate on the
+temperature ring's ictl node from about 16,400 um^2 to 14,300 um^2. On the
+extracted core the enable case settles in 39.3 us at ss_cold and -20 C,
+30.7 us at tt and -20 C and 30.2 us at ss_cold and 85 C (``signoff sim
+signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``, with the
+deck of note 4.11). The row is met, with 0.7 us to spare at ss_cold.
+
 3. Counter
 ==========
 
@@ -404,6 +411,44 @@ supply at 1.62 V, where the reference ring ran at 2.9 MHz and a span of
 5 us held only 14 periods, so the row had no value. The spans now hold 18
 periods at 2.8 MHz, the lowest reference frequency of the crossings.
 
+4.11 Extracted runs past a third of their time-out
+--------------------------------------------------
+
+On the extracted core the trim run at tt took 637 s and the conversion at
+ff_hot 602 s, against the 600 s that a third of the time-out allows. The
+ratio of the two rings settles within 5e-5 one microsecond after the kick at
+tt (-20, 27 and 85 C), so every frequency span now starts at 1 us and holds
+16 reference periods at the slowest corner (6 us for the trim and untrimmed
+benches, 6.5 us for the supply bench at 1.98 V). The conversion ends 0.2 us
+after done rises, and its 10 MHz clock comes from a digital oscillator, whose
+edges set no analog time steps. That cut its time points from 29,301 to
+21,096 at ff_hot. The runs now take 363 to 391 s (trim), 359 s at ff_hot
+and 402 s at tt (conversion) and 94 s (supply at ss_cold). A 3 ns step was
+rejected, because it moved mu by up to 7.8e-4 against a run at 1 ns.
+
+The start-up bench then took up to 899 s (ff_hot, -20 C) in a sign-off run
+with ten simulations on eight cores. Its ramp case settles within 17 us at
+every corner and crossing, so it now gets 25 us instead of 46 us, and en
+falls at 125 us instead of 146 us. Looser integration did not help. Reltol
+3e-3 or 1e-2, trtol 20 or trapezoidal integration took 46 to 53 s against
+55 s for an 8 us ring run at ff_hot, because the operating point and the
+parsing of the extracted netlist take a fixed share of every run. Start-up
+steps of 6 and 8 ns saved 2 % and 13 %, and the 8 ns step spoiled the
+per-period frequencies, so that the enable case read 42.4 us instead of
+23.0 us. KLU in place of the default solver took an 8 us ring run at ff_hot
+from 47 s to 36 s and moved mu by 7e-5. The start-up deck now uses KLU, and
+its runs take 250 to 490 s with six at once on eight cores (``signoff sim
+signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``).
+
+4.12 Pulling deck at its own temperature
+----------------------------------------
+
+The pulling deck set 25.7 C itself, which ``signoff sim`` refuses at a corner
+of another temperature. It refused the 46-minute run only after it had
+finished, so the figures of that run were read from its output with
+``python3 -m picket.post pulling``. The deck no longer sets a temperature,
+and ``make pulling`` passes it with ``--at temp=25.7``.
+
 5. Layout
 =========
 
@@ -426,7 +471,7 @@ ff_hot, and the supply shift 0.09 C at tt and 0.12 C at ss_cold, with spans
 of 10 us after a 3 us skip (``signoff sim signoff/picket_therm.toml trim
 --corner tt,ss_cold,ff_hot`` with the core's layout key). Narrower stage
 columns, so that no node runs past its neighbours, and a ring sized with the
-drawn wiring in its schematic are the next steps.
+drawn wiring in its schematic were the next steps. Note 5.3 gives the fix.
 
 5.2 Long pmos fingers against the latch-up rule
 -----------------------------------------------
@@ -435,3 +480,28 @@ The ring's long pmos devices were first drawn with fingers over 29 um wide,
 which Magic's full rules refused (LU.3), because the middle of a source or
 drain then lay more than 15 um from the n-well tap. Every long pmos finger is
 now 29 um wide or less, with more fingers in its place.
+
+5.3 Ring sized for its drawn wiring
+-----------------------------------
+
+The wiring of note 5.1 nearly doubles each ring node's capacitance, so the
+drawn ring needs about twice the current for the same rate. The ictl diode
+and the split diode are now one bias unit each (135/20, W/L 6.75, in ten
+13.5 um fingers) instead of 240/20, so every copy takes about 1.8 times its
+former share of ictl. The stage devices are unchanged. The extracted
+reference runs at 4.25 MHz at tt and 25 C, 3.72 MHz at ss_cold and -20 C
+and 5.03 MHz at ff_hot and 85 C. The diode's Vsg rises with its current
+density, which note 2.13 avoided for the follower's headroom, but the
+follower keeps 0.23 V of drain-source voltage at ss_cold (``signoff sim
+signoff/picket_therm.toml follower_margin --corner tt,ss_cold,ff_hot``,
+schematic). The analog power at tt rises from 115 uW to 139 uW. A W/L 6
+diode (120/20) gave 5.6 MHz at ff_hot in a hand run of the drawn core, above
+the 5 MHz of the plan. The higher current density squeezes the pull-up at
+ss_cold (note 2.17).
+On the extracted core the error after trim at ss_cold is 2.39 C, and over
+10 mismatch seeds it reaches 4.87 C there (sample 4), against 2.55 C on the
+schematic with the 240/20 diode. The error before trim reaches 11.6 C at
+ss_cold. sigma(K_T/K_R) is 0.49 % over 12 samples at tt (``signoff sim
+signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
+schematic ring). A clamp and replica of larger W/L, which give the
+pull-up more room at ss_cold, are the next step.

@@ -111,12 +111,12 @@ through both schemes.
        from the extracted core. Wiring that loads one ring 2 % more moves the
        error at 85 C by 1.2 C.
      - serious
-     - ``picket_core`` matches the drawn core and passes DRC and LVS. Its
-       extracted rings run at 1.9 to 2.6 MHz, so the sensor rows still run
-       on the schematic core, and the extracted trim figures (at most
-       1.38 C) come from a run outside CI.
-     - ``signoff/picket_core.toml``; ``extracted_core`` in
-       ``signoff/pending``
+     - ``picket_core`` matches the drawn core and passes DRC and LVS. Every
+       sensor row now runs on the extracted core, with the pnp pair, the bias
+       and the level buffers from their schematics. The ring was sized for
+       its drawn wiring (design note 5.3).
+     - ``signoff/picket_core.toml``; the core's ``layout`` key in
+       ``signoff/picket_therm.toml``
    * - R2
      - The trim budget leaves out mismatch, whose temperature-dependent part
        a 27 C trim does not remove (about 0.7 C sigma at 85 C).
@@ -140,10 +140,11 @@ through both schemes.
        (``signoff sim`` of the ``supply`` bench at tt), both schematic.
      - serious
      - A single threshold, with the high level clamped at vdd/2 and the low
-       level following a replica at the stage current. In the full sign-off
-       run f0/f_R is at most 0.66 % at tt and 3.2 % at ss_cold, -20 C
-       (schematic), which still misses the 0.1 % of the plan, so the rows
-       stay open.
+       level following a replica at the stage current. In the sign-off run
+       f0/f at 1 uA, from a line over 0.5 to 1.5 uA, is at most 2.7 % at tt
+       and 6.9 % at ss_cold (schematic ring), which still misses the 0.1 %
+       of the plan, so the rows stay open. The equal-rate reference cancels
+       the bend at 27 C, and the supply row is met.
      - ``vco_f0_cold``, ``vco_f0_room``, ``vco_f0_hot`` rows; ``supply`` row
    * - W2
      - sigma(K_T/K_R) is 2.05 % over 12 mismatch samples at tt, against the
@@ -152,8 +153,8 @@ through both schemes.
      - serious
      - The common devices (ictl diode, starver bias, replica and swing
        reference) were enlarged, and each stage's pull-up is a long source
-       under a self-cascode. sigma(K_T/K_R) is 0.53 % over 12 samples at tt
-       with the input split included (design notes 2.14 and 2.17).
+       under a self-cascode. sigma(K_T/K_R) is 0.49 % over 12 samples at tt
+       with the input split included (design notes 2.14, 2.17 and 5.3).
      - ``signoff sim signoff/picket_therm.toml vco_mismatch --corner tt
        --samples 12`` (schematic, outside CI); ``untrimmed`` and
        ``trim_error_mismatch`` rows
@@ -173,21 +174,19 @@ through both schemes.
      - Equal-rate reference. A split diode equal to the ring's own input
        diode takes half of I_R, so both rings run at one current at 27 C,
        the counter halves its temperature count and the posts take mu as
-       f_T/(2 f_R). The supply shift is now at most 0.12 C and the error
-       after trim at most 1.94 C (ss_cold) on the schematic, and 0.12 C and
-       1.38 C on the extracted core outside CI (datasheet, section 8).
+       f_T/(2 f_R). On the extracted core the supply shift is at most
+       0.14 C and the error after trim at most 2.39 C (ss_cold).
      - ``supply`` and ``trim`` rows at every corner
    * - E1
      - The split alone puts both rings near 2 MHz, so the 12 us spans and the
        conversion run held too few reference periods.
      - serious
-     - The ring's copies take twice their share of the ictl current, so the
-       reference runs at 3.5 to 4.2 MHz at the three corners. Every span
-       holds 18 periods at 2.8 MHz, the slowest reference of the crossings.
-       The extracted rings run at 1.9 to 2.6 MHz, which is still open
-       (design note 5.1).
-     - Every frequency bench at ss_cold; ``conversion`` rows;
-       ``extracted_core`` in ``signoff/pending``
+     - The ictl diode is one bias unit, so the copies take about 3.5 times
+       the share of ictl that the first ring gave them. The extracted
+       reference runs at 3.7 MHz at ss_cold, 4.25 MHz at tt and 5.0 MHz at
+       ff_hot (design notes 5.1 and 5.3). Every span holds 16 reference
+       periods at the slowest corner after 1 us of settling.
+     - Every frequency bench at ss_cold; ``conversion`` rows
    * - E2
      - f0 and K were fitted over 0.5 to 3 uA, where the rings no longer run.
      - moderate
@@ -201,9 +200,10 @@ through both schemes.
      - moderate
      - The drawn rings have no parallel runs between their nodes, a vss line
        between them and their own supply straps. The extracted netlist holds
-       no capacitor between a node of one ring and a node of the other.
-     - ``make pulling`` (25.6 C, rates 0.2 % apart): not run yet on the
-       extracted rings, listed in ``signoff/pending``
+       no capacitor between the ring nodes of the two rings. Over 400 us at
+       rates 0.2 % apart the ratio is 1.00208, the same in each third, with
+       4 slips (datasheet, section 8).
+     - ``make pulling`` (extracted rings, 25.7 C)
    * - E4
      - code had no reset, so it was unknown in Icarus until the first capture.
      - moderate

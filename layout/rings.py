@@ -29,7 +29,7 @@ SIZE = {
     "xcl":     (4,    1,    1),
     "xc":      (2,    2),
     # ictl diode and starver bias
-    "xd1":     (240,  20,   10),
+    "xd1":     (135,  20,   10),
     "xpc":     (135,  20,   6),
     "xpr":     (135,  20,   6),
     "xnd":     (14,   14,   1),
@@ -42,7 +42,7 @@ SIZE = {
     # enable switches, xsw included
     "switch":  (0.42, 0.15, 1),
     # split diode (ictl_split)
-    "split":   (240,  20,   10),
+    "split":   (135,  20,   10),
     "xoff":    (0.42, 0.15, 1),
 }
 

@@ -12,17 +12,17 @@ import numpy as np
 
 from picket import measure, reading
 
-# Ring periods settle within 3e-4 two microseconds after the kick, at every
-# corner; the loops start settled from the operating point.
-SKIP_S = 2e-6
+# The ratio of the two rings settles within 5e-5 one microsecond after the
+# kick, at every corner; the loops start settled from the operating point.
+SKIP_S = 1e-6
 REFERENCE_SPLIT = 2
 TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
 UNTRIMMED_TEMPERATURES = (-20, 27, 85)
 SUPPLIES = ("1.62", "1.98")
 SETTLE_TOLERANCE = 0.01
 RAMP_END_S = 100e-6
-ENABLE_LOW_S = 146e-6
-ENABLE_AT_S = 148e-6
+ENABLE_LOW_S = 125e-6
+ENABLE_AT_S = 127e-6
 CONVERT_WINDOW = 128
 CONVERT_ENABLE_S = 1e-6
 

@@ -56,7 +56,7 @@ def main(argv=None):
 
     failed = []
     for bench in args.benches:
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corners, "--schematic",
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corners,
                    "-j", args.jobs, "--out", str((FOLDER / bench).relative_to(ROOT)), *OPTIONS.get(bench, [])]
         print("$", " ".join(command), flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

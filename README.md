@@ -21,25 +21,24 @@ Picket-therm is a ratiometric temperature-to-digital converter in SKY130, placed
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/picket_therm.toml` in the run of `.ci/run` on a clean clone of commit 7e1876b (2026-12-23, SIGNOFF OPEN), except the core rows, which come from `signoff run signoff/picket_core.toml` in the same run (SIGNOFF PASS, extracted layout). Rows that miss stay open in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
+The sensor rows below run on the extracted core, with the pnp pair, the bias and the level buffers from their schematics, and were simulated by `signoff run signoff/picket_therm.toml` on 2026-12-23. The start-up row comes from `signoff sim signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot` with the final start-up deck, and the core rows from `signoff run signoff/picket_core.toml` on the same day (SIGNOFF PASS). Rows that miss stay open in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 1.94 C | ss_cold (0.06 C at tt, 0.83 C at ff_hot) | met |
-| error before trim, 10 mismatch seeds a corner | ±15 C | 7.55 C | ss_cold, seed 2 | met |
-| reading shift, 1.62 to 1.98 V at 27 C | 1.5 C | 0.11 C | ss_cold | met |
-| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.65 LSB | ff_hot (0.41 at tt, 0.06 at ss_cold) | met |
-| conversion at the typical corner | ±1 LSB | 0.41 LSB | tt | met |
-| phase margin, PTAT loop | ≥ 55° | 79.5° | ff_hot, 85 C | met |
-| phase margin, CTAT loop | ≥ 55° | 87.1° | ff_hot, 85 C | met |
-| supply power during conversion (transistors only) | 340 uW | 115.2 uW | tt | met |
-| start-up from enable, every current within 1 % | 40 us | no value | ss_cold, -20 C (32.8 us at tt, -20 C) | missed |
-| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 3.93 C | ff_hot, seed 3 | missed |
+| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 2.39 C | ss_cold (0.07 C at tt, 0.98 C at ff_hot) | met |
+| error before trim, 10 mismatch seeds a corner | ±15 C | 11.57 C | ss_cold | met |
+| reading shift, 1.62 to 1.98 V at 27 C | 1.5 C | 0.14 C | tt and ss_cold | met |
+| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.59 LSB | ff_hot (0.40 at tt, 0.22 at ss_cold) | met |
+| conversion at the typical corner | ±1 LSB | 0.40 LSB | tt | met |
+| phase margin, PTAT loop | ≥ 55° | 79.0° | ff_hot, 85 C | met |
+| phase margin, CTAT loop | ≥ 55° | 85.0° | ff_hot, 85 C | met |
+| supply power during conversion (transistors only) | 340 uW | 139.3 uW | tt | met |
+| start-up from enable, every current within 1 % | 40 us | 39.3 us | ss_cold, -20 C | met |
+| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 4.87 C | ss_cold, sample 4 | missed |
+| VCO f0/f at 1 uA (schematic ring) | 0.001 | 0.069 | ss_cold, 27 C | missed |
 | drawn core: DRC (KLayout, Magic) and LVS (netgen) | 0 errors, match | 0, match | 314 x 730 um | met (layout) |
 | drawn core: worse converter loop's phase margin | ≥ 55° | 79.8° | ff_hot, 85 C | met (extracted) |
 | model agreement, quantisation step (model) | 1.0 C, 0.15 C | | | not built yet |
-
-The sensor rows still run on the schematic core. The drawn core's rings carry 19 to 29 fF of wiring on each node and run at 1.9 to 2.6 MHz once extracted, below the 3.5 to 5 MHz of the plan, which makes the extracted sensor runs too long for CI. A run on the extracted core outside CI gave 1.38 C after trim at ss_cold and a supply shift of 0.12 C.
 
 ![error after trim](doc/trim_error.png)
 
@@ -49,7 +48,7 @@ Two commands cover normal work. Both build the counter image for co-simulation f
 
 | command | what it does |
 |---|---|
-| `make convert` | one conversion of the whole circuit at the typical corner, printing the code, mu and the reading (about 4 minutes) |
+| `make convert` | one conversion of the whole circuit at the typical corner, printing the code, mu and the reading (about 7 minutes on one core, with nothing printed until it ends) |
 | `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/` |
 
 `make gds` draws the core from `layout/core.py`, and `make crossings` and `make pulling` run the recorded benches that CI does not. `make tables` sweeps the gm/ID and stage-delay tables that `make sizes` reads to print every block's sizes with their reasons. `scripts/fit_reading.py` fits the reading curve of `picket/reading_constants.py` at the typical corner.
