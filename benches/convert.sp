@@ -23,7 +23,8 @@ vdig  vdig  0  {vdd}
 * Clock and enable
 * ---------------------------------------------------------------------------
 
-* The clock is a digital source, so that its edges set no analog time steps.
+* The clock drives only the co-simulated counter, so it is a digital source,
+* whose edges set no analog time steps.
 vclk_rate  clk_rate  0  1
 aclk       clk_rate  d_clk  clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180)

@@ -23,7 +23,7 @@ xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.121
 xns1 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ pull-down about 2 I in two bias units
 xns2 z   ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcl  vss gh   out  out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ high clamp, body on its source like its replica; W/L 4 keeps 0.2 V for the pull-up at ss_cold
-xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node capacitance; the drawn wiring adds about as much again
+xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node capacitance; the drawn wiring nearly doubles the node's total
 .ends vco_stage
 
 * ---------------------------------------------------------------------------
@@ -65,7 +65,7 @@ xhold4 n4   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xhold5 out  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ictl diode
-xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take twice the current that a W/L 12 diode gave them and the drawn ring runs near 4.5 MHz
+xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take 1.8 times what a W/L 12 diode gave them and the drawn reference runs at 4.25 MHz at tt
 
 * nmos starver bias
 * Bias units are identical devices, never the same W/L at another length:

@@ -84,8 +84,10 @@ because it is the only reset of the counter. code and done read 0 while en is
 low. When en rises, the bias, both converters and both VCOs start, and the
 counter waits 512 clock cycles (51.2 us). It then opens a window on a
 reference edge and closes it exactly 4096 reference edges later, 0.96 ms
-with the extracted reference at 4.25 MHz (tt), 1.10 ms at ss_cold and
-0.81 ms at ff_hot. The temperature counter counts while a two-flop synchronised copy
+with the extracted reference at 4.25 MHz (tt, 25 C), 1.10 ms at ss_cold
+(-20 C) and 0.81 ms at ff_hot (85 C). These rates are from the ring edges of
+the trim runs at tt and ss_cold and of the conversion run at ff_hot in the
+sign-off run of section 5. The temperature counter counts while a two-flop synchronised copy
 of the window is high, so both ends carry the same latency. The clock domain
 captures the count once the window has closed and the synchronised
 temperature gate has been seen high and then low, and then raises done. The
@@ -449,7 +451,11 @@ The start-up times are from ``signoff sim signoff/picket_therm.toml startup
 ``signoff run signoff/picket_core.toml``, and the rest from ``signoff run
 signoff/picket_therm.toml``, which ran up to ten simulations at once on eight
 cores, all on 2026-12-23. The longest run, 490 s, is 27 % of the time-out.
-The pulling run, which CI does not make, takes 46 minutes.
+In the final ``.ci/run`` on a clean clone (eight runs at once on eight
+cores, 30.2 minutes and 173 CPU-minutes in all) the longest run was the
+trim at ff_hot, 493 s. The pulling run takes 46 minutes on one core, past
+that budget, so CI never makes it and its bench carries a 120-minute
+time-out of its own.
 
 8. Verification status
 ======================

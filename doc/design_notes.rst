@@ -443,8 +443,10 @@ signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``).
 4.12 Pulling deck at its own temperature
 ----------------------------------------
 
-The pulling deck set 25.7 C itself, which ``signoff sim`` refuses at a corner
-of another temperature. It refused the 46-minute run only after it had
+The first pulling run on the extracted rings passed the 30-minute time-out
+and gave no value. CI never runs this bench, so it now has a 120-minute
+time-out of its own. The pulling deck also set 25.7 C itself, which
+``signoff sim`` refuses at a corner of another temperature. It refused the 46-minute run only after it had
 finished, so the figures of that run were read from its output with
 ``python3 -m picket.post pulling``. The deck no longer sets a temperature,
 and ``make pulling`` passes it with ``--at temp=25.7``.
@@ -490,7 +492,9 @@ and the split diode are now one bias unit each (135/20, W/L 6.75, in ten
 13.5 um fingers) instead of 240/20, so every copy takes about 1.8 times its
 former share of ictl. The stage devices are unchanged. The extracted
 reference runs at 4.25 MHz at tt and 25 C, 3.72 MHz at ss_cold and -20 C
-and 5.03 MHz at ff_hot and 85 C. The diode's Vsg rises with its current
+and 5.03 MHz at ff_hot and 85 C (ring edges of ``signoff sim
+signoff/picket_therm.toml trim --corner tt,ss_cold`` and ``convert --corner
+ff_hot``). The diode's Vsg rises with its current
 density, which note 2.13 avoided for the follower's headroom, but the
 follower keeps 0.23 V of drain-source voltage at ss_cold (``signoff sim
 signoff/picket_therm.toml follower_margin --corner tt,ss_cold,ff_hot``,

@@ -98,7 +98,9 @@ through both schemes.
    * - 11
      - The power table did not add up, and d_cosim draws no current.
      - moderate
-     - 110 uW of transistors plus 20 uW of logic from the flow, stated apart.
+     - The transistors' power is the row, 139.3 uW at tt on the extracted
+       core. The logic's share from the flow is stated apart once the flow
+       runs.
      - ``power`` row (transistors only)
    * - 12
      - The trim budget left out product quantisation and trim rounding.

@@ -13,7 +13,8 @@ import numpy as np
 from picket import measure, reading
 
 # The ratio of the two rings settles within 5e-5 one microsecond after the
-# kick, at every corner; the loops start settled from the operating point.
+# kick (extracted core, tt, -20 to 85 C); the loops start settled from the
+# operating point.
 SKIP_S = 1e-6
 REFERENCE_SPLIT = 2
 TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
