@@ -451,9 +451,10 @@ The start-up times are from ``signoff sim signoff/picket_therm.toml startup
 ``signoff run signoff/picket_core.toml``, and the rest from ``signoff run
 signoff/picket_therm.toml``, which ran up to ten simulations at once on eight
 cores, all on 2026-12-23. The longest run, 490 s, is 27 % of the time-out.
-In the final ``.ci/run`` on a clean clone (eight runs at once on eight
-cores, 30.2 minutes and 173 CPU-minutes in all) the longest run was the
-trim at ff_hot, 493 s. The pulling run takes 46 minutes on one core, past
+In ``.ci/run`` on clean clones (eight runs at once on eight cores) the
+longest run was the trim at ff_hot, 493 s, for commit 5c770b9 (30.2 minutes
+and 173 CPU-minutes in all), and the start-up at ff_hot and 85 C, 528 s, for
+commit 92a9277 (31.3 minutes and 178 CPU-minutes), with the same figures. The pulling run takes 46 minutes on one core, past
 that budget, so CI never makes it and its bench carries a 120-minute
 time-out of its own.
 
