@@ -9,7 +9,11 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables sizes test check convert crossings pulling clean
+.PHONY: all rtl tables sizes test check convert convert-transistors model-parameters \
+        model-sweep trim-search flow noise crossings pulling clean
+
+TEMP   ?= 27
+CORNER ?= tt
 
 all: rtl
 
@@ -49,8 +53,42 @@ check: tables test gds
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-convert: rtl
-	$(SIGNOFF) sim signoff/picket_therm.toml convert --corner tt
+# ---------------------------------------------------------------------------
+# Conversions
+# ---------------------------------------------------------------------------
+
+convert:
+	$(PYTHON) -m picket.model convert --temp $(TEMP) --corner $(CORNER)
+
+convert-transistors: rtl gds
+	$(PYTHON) scripts/convert_transistors.py
+
+# ---------------------------------------------------------------------------
+# VCO model
+# ---------------------------------------------------------------------------
+
+model-parameters: gds
+	$(SIGNOFF) sim signoff/picket_therm.toml model --corner tt,ss_cold,ff_hot --out build/model
+	for corner in tt ss_cold ff_hot; do \
+	  cp build/model/spec/model/$$corner/parameters.txt model/parameters/$$corner.txt; \
+	done
+
+model-sweep:
+	$(PYTHON) -m picket.model sweep --output doc/model_sweep.csv --written-by "make model-sweep"
+
+trim-search:
+	$(PYTHON) -m picket.model trim-search --output doc/model_trim_search.csv --written-by "make trim-search"
+
+# ---------------------------------------------------------------------------
+# Counter through the stock OpenROAD flow, and the noise estimate
+# ---------------------------------------------------------------------------
+
+flow:
+	bash flow/run.sh
+	$(PYTHON) -m picket.flow
+
+noise:
+	$(PYTHON) scripts/noise_estimate.py
 
 # ---------------------------------------------------------------------------
 # Runs too long for CI, recorded in the datasheet

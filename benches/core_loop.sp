@@ -20,7 +20,8 @@ iib1    ib1 0 2u
 iib2    ib2 0 2u
 
 * core, with the kit's pnp units at e1 and e2
-xcore vdd 0 en ib1 ib2 e1 e2 ptat_amp ptat_gate ctat_amp ctat_gate ring_t ring_r picket_core
+xcore vdd 0 en ib1 ib2 e1 e2 ptat_amp ptat_gate ctat_amp ctat_gate ring_t ring_r
++ ictl_t ictl_r ictl_t ictl_r picket_core
 xpnp  e1 e2 0 pnp_pair
 
 * level buffer inputs as ring loads

@@ -8,10 +8,10 @@ picket-therm supply bench
 
 .control
 set num_threads=1
-* 1 us to settle, then 16 reference periods at ss and 1.98 V (3.3 MHz)
+* 1 us to settle, then 18 reference periods at ss and 1.98 V (2.9 MHz)
 foreach volts 1.62 1.98
   alter vsupply dc=$volts
-  tran 2n 6.5u
+  tran 2n 7.5u
   wrdata mu_{$volts}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc

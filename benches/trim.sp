@@ -8,10 +8,10 @@ picket-therm trim bench
 
 .control
 set num_threads=1
-* 1 us to settle, then 16 reference periods at ss_cold (3.7 MHz)
+* 1 us to settle, then 18 reference periods at ss_cold (3.4 MHz)
 foreach temperature -20 -5 10 25 27 40 55 70 85
   option temp=$temperature
-  tran 2n 6u
+  tran 2n 6.5u
   wrdata mu_{$temperature}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc

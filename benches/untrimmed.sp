@@ -10,7 +10,7 @@ picket-therm untrimmed bench
 set num_threads=1
 foreach temperature -20 27 85
   option temp=$temperature
-  tran 2n 6u
+  tran 2n 6.5u
   wrdata mu_{$temperature}.txt v(xsensor.ring_t) v(xsensor.ring_r)
 end
 .endc

@@ -14,9 +14,11 @@
 .subckt vco_stage vdd vss in out ictl ngate gn gh
 xpu  pu  ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ pull-up source, sets about 0.8 I; long, since its offset does not average out of K
 xps  out ictl pu   vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ self-cascode at 4.6 times the W/L above, so only a small drain sits on the ring node
-xn1  out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same as the dump, so tn follows the input by the fall swing
+xn1a out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ three dump units: three times the dump's W/L, so the fall ends inside a half period at ss_cold
+xn1b out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn1c out in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2a vdd gn   ta   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ dump, sets the low level gn - Vgs
-xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ two in series, two in parallel: W/L of xn1, four times the area
+xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ two in series, two in parallel: W/L of one xn1 unit, four times the area
 xn2c vdd gn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2d tb  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnc  tn  gn   z    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dense cascode, keeps the starver drain off tn
@@ -33,7 +35,9 @@ xc   out vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ linear part of the node cap
 xpu  pu  ictl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ as in vco_stage
 xps  out ictl pu   vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnen out en   mid  vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ enable, millivolts of drop at the pull-down current
-xn1  mid in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn1a mid in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn1b mid in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn1c mid in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2a vdd gn   ta   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2b ta  gn   tn   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn2c vdd gn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.42 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -65,7 +69,7 @@ xhold4 n4   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xhold5 out  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ictl diode
-xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take 1.8 times what a W/L 12 diode gave them and the drawn reference runs at 4.25 MHz at tt
+xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take 1.8 times what a W/L 12 diode gave them and the drawn reference runs near 3.7 MHz at tt
 
 * nmos starver bias
 * Bias units are identical devices, never the same W/L at another length:

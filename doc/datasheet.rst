@@ -17,21 +17,40 @@ PTAT converter forces ΔVBE across R1 and makes I_P = ΔVBE/R1, about 1 uA at
 I_C = VBE/R2. R1 and R2 are strings of one res_high_po unit, so their ratio
 α = R2/R1 is a count of units.
 
-The temperature VCO runs on I_P. The reference VCO takes I_R = I_P + I_C,
-but a second diode equal to its own input diode takes half of it, so both
-rings run at one current and one rate at 27 C. This equal-rate reference
-cancels the bend of the rings' f(I) at 27 C at every supply and corner. The
-counter counts temperature cycles over 4096 reference cycles and halves the
-count, so the code is 4096 mu with
+The temperature VCO runs on I_T = I_P. The reference VCO takes
+I_R = I_P + I_C, but a second diode equal to its own input diode takes half
+of it, so both rings run at one current and one rate at 27 C. This
+equal-rate reference cancels the bend of the rings' f(I) at 27 C at every
+supply and corner. The counter counts temperature cycles over 4096
+reference cycles and halves the count, so the code is 4096 mu with
 
-   mu = I_P / I_R = αΔVBE / (VBE + αΔVBE) = f_T / (2 f_R)
+   mu = I_T / I_R = αΔVBE / (VBE + αΔVBE) = f_T / (2 f_R)
 
 in which the resistor value, the VCO gain and the supply cancel. mu is near
-0.5 at 27 C and rises by about 1/600 per C.
+0.5 at 27 C and rises by about 1/620 per C.
 
-The drawn core holds both converters, R1, R2 and the two rings with the
-split diode. The pnp pair, the bias cell and the level buffers are
-schematic.
+::
+
+                +------+  ib1 ib2  +---------------------------+ sink_t  ictl_t
+      en ------>| bias |---------->| opamp A1 + ptat_core      |---------+-------> vco_t --> buffer --> fout_t
+                +------+           |  M1 M2 M3, R1, N_T N_R    |-- sink_r|
+                                   +-----^--------^------------+      |  |
+                                      e1 |     e2 |                   v  |  ictl_r
+                                   +-----+--------+---+          +----+--+-> vco_r --> buffer --> fout_r
+                                   | pnp_pair 10 : 80 |          |  ictl_split (half of I_R)
+                                   +-----+------------+          |
+                                      e1 |   +----------------------+
+                                         +-->| opamp A2 + ctat_core |-- sink_r (I_C)
+                                             |  follower M5, R2     |
+                                             +----------------------+
+      clk, en, trim[7:0], fout_t, fout_r --> picket_counter --> code[11:0], done
+
+The drawn core (``picket_core``) holds both converters, R1, R2 and the two
+rings with the split diode. The pnp pair, the bias cell and the level
+buffers are schematic. The core brings the front end's current outputs
+(sink_t, sink_r) and the ring inputs (ictl_t, ictl_r) out as separate pins,
+which the analog top joins, so that the model bench can meter the currents
+and drive the rings on their own.
 
 .. image:: layout.png
 
@@ -66,7 +85,7 @@ logic is ``picket_counter``.
    * - trim
      - in
      - 8
-     - signed offset in LSB of the 4096 window, static
+     - signed offset in codes of the 4096 window, static
    * - code
      - out
      - 12
@@ -76,28 +95,74 @@ logic is ``picket_counter``.
      - 1
      - high from capture until en falls
 
-3. Operation
+3. Operating conditions
+=======================
+
+The sensor is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Die temperature
+     - -20 to 85 C
+   * - Process corners judged
+     - tt at 1.8 V and 27 C, ss at 1.62 V and -20 C, ff at 1.98 V and 85 C,
+       passives high at ss and low at ff
+   * - clk
+     - 10 MHz, with real edges
+   * - en low after vdd is valid
+     - at least two clk cycles
+   * - trim
+     - static through a conversion, -128 to 127
+
+4. Operation
 ============
 
-en must be held low for at least two clock cycles after VDD is valid,
+en must be held low for at least two clock cycles after vdd is valid,
 because it is the only reset of the counter. code and done read 0 while en is
 low. When en rises, the bias, both converters and both VCOs start, and the
-counter waits 512 clock cycles (51.2 us). It then opens a window on a
-reference edge and closes it exactly 4096 reference edges later, 0.96 ms
-with the extracted reference at 4.25 MHz (tt, 25 C), 1.10 ms at ss_cold
-(-20 C) and 0.81 ms at ff_hot (85 C). These rates are from the ring edges of
-the trim runs at tt and ss_cold and of the conversion run at ff_hot in the
-sign-off run of section 5. The temperature counter counts while a two-flop synchronised copy
-of the window is high, so both ends carry the same latency. The clock domain
-captures the count once the window has closed and the synchronised
-temperature gate has been seen high and then low, and then raises done. The
-code holds until en falls.
+counter waits 512 clock cycles (51.2 us), longer than the 40 us that the
+start-up row allows. It then opens a window on a reference edge and closes
+it exactly 4096 reference edges later. The temperature counter counts while
+a two-flop synchronised copy of the window is high, so both ends carry the
+same latency. The clock domain captures the count once the window has
+closed and the synchronised temperature gate has been seen high and then
+low, and then raises done. The code holds until en falls.
+
+The conversion time from en to done follows the reference rate. The table
+below gives it from the model of section 7 at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Reference (MHz)
+     - en to done (clk cycles)
+     - en to done (ms)
+   * - tt, 27 C
+     - 4.23
+     - 10220
+     - 1.02
+   * - ss_cold, 85 C (slowest)
+     - 3.71
+     - 11579
+     - 1.16
+   * - ff_hot, 85 C (fastest)
+     - 4.95
+     - 8798
+     - 0.88
 
 If no capture has happened 65536 clock cycles (6.55 ms) after en rose, the
 code is 4095 and done rises. A dead or stuck VCO of either kind therefore
-reads as 4095, a code that a working sensor never gives.
+reads as 4095, a code that a working sensor never gives. This fault code is
+checked with fout_t held low, fout_t held high and fout_r held, each ending
+in 4095 at cycle 65536 (the logic bench of section 6).
 
-4. Reading and trim
+5. Reading and trim
 ===================
 
 The reading in C is
@@ -108,7 +173,7 @@ with C0, S and Q fitted at the typical corner (tt, 1.8 V) by
 ``scripts/fit_reading.py``, which writes them to
 ``picket/reading_constants.py``. The values below are from the trim bench
 at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
---corner tt``, read by ``scripts/fit_reading.py --run``).
+--corner tt``, 2026-12-23, read by ``scripts/fit_reading.py --run``).
 
 .. list-table::
    :header-rows: 1
@@ -120,24 +185,39 @@ at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
      - 2060.23
      - code at 27 C
    * - S
-     - 6.5885 LSB/C
-     - slope at 27 C (one LSB is 0.152 C)
+     - 6.5885 codes/C
+     - slope at 27 C, so one code is 0.152 C
    * - Q
-     - -5.85e-6 C/LSB^2
+     - -5.85e-6 C/code^2
      - curvature
 
-The trim is a single conversion at a known 27 C:
+Each part is trimmed once, at one known temperature:
 
-1. Set trim to 0, hold the die at 27 C and run one conversion.
-2. Compute trim = round(C0 - code), held to -128 to 127.
-3. Drive the trim pins with that value for every later conversion.
+1. Hold the die at 27.0 C, with the supply anywhere in its range, and set
+   trim[7:0] to 0.
+2. Hold en low for at least two clock cycles, raise it, and wait for done.
+   Read code.
+3. Compute trim = C0 - code, rounded to the nearest integer and clamped to
+   -128 to 127. C0 is 2060.23.
+4. Drive trim[7:0] with that value in two's complement for every later
+   conversion. The counter adds it to the halved count and clamps the sum
+   to 0 to 4094.
+5. Read the temperature as T = 27 + (code - C0)/S + Q (code - C0)^2.
 
-One trim step is one LSB, 0.152 C. The error rows below take the code as
-4096 mu from the frequency benches and include the rounding of the trim. A
-product reading adds one count of quantisation at the trim and one at the
-reading, about 0.3 C together.
+One trim step moves the code by exactly one, which is 0.152 C at 27 C on
+the extracted core at tt, against the 0.146 C per step of the
+specification (the slope of mu is 1/622 per C instead of 1/600). ``make
+trim-search`` ran every trim code at 27 C on the model at each corner
+(2026-12-24, ``doc/model_trim_search.csv``): every code equals the
+untrimmed code plus the trim, and the code nearest C0 is reached at the
+trim that the formula above gives (0 at tt and ff_hot, 1 at ss_cold). The
+trim range of ±127 codes covers ±19 C of offset, against the 11.6 C worst
+error before trim over mismatch. The error rows take the code as 4096 mu
+from the frequency benches and include the rounding of the trim. A
+product reading adds the quantisation of one code at the trim and one at
+the reading, about 0.3 C together.
 
-5. Characteristics
+6. Characteristics
 ==================
 
 The table below gives every row of the specification and the design's own
@@ -302,7 +382,109 @@ bench of the same run.
 
 .. image:: trim_error.png
 
-6. Crossings
+7. VCO model
+============
+
+The model (``model/picket_vco.sv``) is a real-number SystemVerilog model of
+both rings. Each ring accumulates phase at f = f0 + K I, the temperature ring
+on I_T and the reference ring on I_R/2, and the product counter
+(WINDOW_LOG2 = 12) counts its edges. The model bench (``python3 -m
+picket.model bench``, a command bench of ``signoff/picket_therm.toml``)
+takes every parameter from simulations of the extracted core at the corner
+it is given:
+
+* I_T and I_R at -20, 27 and 85 C, metered between the front end's sinks and
+  the ring inputs of the whole core, together with the transistors' own mu
+  from the ring edges of the same runs.
+* f0 and K of each ring at each of those temperatures, from a line over 0.5,
+  1 and 1.5 times the ring's 27 C current, with the front end held off and
+  the rings driven by the bench.
+
+It then runs one 4096-cycle conversion on the model at each temperature and
+compares the model's reading with the reading of the transistors' mu. The
+parameters of each corner are kept in ``model/parameters/`` (copied from the
+bench by ``make model-parameters``) for the logic bench and the make targets.
+The plot below shows the extracted rings' f(I) at tt with their lines, from
+the model bench's run at tt on 2026-12-24.
+
+.. image:: ring_fi.png
+
+The table below gives the model's figures from the sign-off run of section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_T at -20, 27, 85 C (uA)
+     - @IT_TT@
+     - @IT_SS@
+     - @IT_FF@
+   * - I_R at -20, 27, 85 C (uA)
+     - @IR_TT@
+     - @IR_SS@
+     - @IR_FF@
+   * - f0/f of the temperature ring at -20, 27, 85 C
+     - @F0_TT@
+     - @F0_SS@
+     - @F0_FF@
+   * - Model minus transistors at -20, 27, 85 C (C)
+     - @D_TT@
+     - @D_SS@
+     - @D_FF@
+   * - Model agreement, worst (limit 1.0 C)
+     - @A_TT@
+     - @A_SS@
+     - @A_FF@
+   * - One code with the 4096 window (stretch 0.15 C)
+     - @S_TT@
+     - @S_SS@
+     - @S_FF@
+
+The model agrees within 1 C at tt and ff_hot but misses by about 3.9 C at
+ss_cold and -20 C. There the extracted rings' swing shrinks with current,
+so their f(I) bends between the currents of the two rings and no line over
+the fit range follows it (design note 4.15). The row stays open in
+``signoff/pending``.
+
+The runs below are too long for CI and run on the model. ``make
+model-sweep`` converts at 1 C steps from -20 to 85 C at each corner with a
+27 C trim taken on the same model (2026-12-24, ``doc/model_sweep.csv``).
+The parameters between the characterised temperatures lie on a parabola
+through the three. The worst errors after trim are 0.27 C at tt (85 C),
+-1.92 C at ss_cold (73 C) and -0.96 C at ff_hot (-20 C), product
+quantisation included. At ss_cold these inherit the model's own miss there.
+
+.. image:: model_error.png
+
+8. Power, energy and noise
+==========================
+
+The transistors draw @P_TT@ uW at tt during a conversion (the power row of
+section 6). d_cosim draws no current, so the counter's share comes from the
+flow (``make flow``, 2026-12-24). OpenROAD's power report on the routed
+counter with the typical Liberty (tt, 1.8 V, 25 C), its extracted
+parasitics, clk at 10 MHz, both rings at 4 MHz and data nets at 0.1
+transitions per clk period gives @P_LOGIC@ uW, so the macro draws about
+@P_TOTAL@ uW. With 1.02 ms from en to done at tt, one conversion takes about
+@ENERGY@ uJ.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise below is an estimate from ``.noise``. ``make
+noise`` (``scripts/noise_estimate.py`` on ``benches/noise.sp``, schematic
+cells at tt, 1.8 V and 27 C, 2026-12-24) linearises the front end and both
+rings at their operating point and integrates the relative noise of mu,
+correlation through the shared I_P included, under the sinc^2 weighting of
+a 0.96 ms window from 0.1 Hz to 10 MHz. It gives sigma(mu)/mu of 1.24e-4,
+which is 0.038 C rms of reading (0.25 of a code). About 97 % of it is
+flicker noise, so it falls to 0.028 C from 10 Hz. The pnp pair gives 51 %
+of the variance, A1 35 % and the PTAT core 12 %. The jitter that the ring
+stages' own noise gives a running ring is not in the estimate, because the
+rings sit at their metastable point in ``.noise``.
+
+9. Crossings
 ============
 
 Each block's shortest bench was run once at the crossings of the
@@ -391,8 +573,8 @@ the sign-off corners. The schematic ring carries no wiring, so it runs about
 1.98 V (37.3 us against the 40 us limit), set by the temperature ring's
 ictl node, whose bias devices hold about 14,300 um^2 of gate.
 
-7. Run times
-============
+10. Run times
+=============
 
 Every simulation run of the sign-off must stay under a third of the tool's
 30-minute time-out on one core. The table below gives the longest run of each
@@ -458,38 +640,48 @@ commit 92a9277 (31.3 minutes and 178 CPU-minutes), with the same figures. The pu
 that budget, so CI never makes it and its bench carries a 120-minute
 time-out of its own.
 
-8. Verification status
-======================
+11. Verification status
+=======================
 
 The sign-off runs every row of the specification at tt, ss_cold and
 ff_hot, with the temperatures and the 10 mismatch seeds that its row names.
 The sensor rows run on the extracted core, and the drawn core is also judged
 alone: zero DRC errors in KLayout's deck and in Magic's full rules, an LVS
 match in netgen, and the phase margin of both converter loops on its
-extracted netlist. Its two planted faults (the Miller capacitors at a
-quarter of their value, and the via stacks to the capacitors left out) are
-each caught, by the phase-margin row and by LVS. The f(I) rows run the
-schematic ring, which carries none of the drawn wiring, and the front-end
-rows run their blocks' schematics.
+extracted netlist. The model bench takes every parameter of the model from
+the extracted core at the corner that it runs, and compares the model with
+the same core. The counter runs on the model in its self-checking logic
+bench and its reset test, and goes through the stock OpenROAD flow on
+sky130_fd_sc_hd with slow and fast corners and a 5 % derate. The f(I) rows
+run the schematic ring, which carries none of the drawn wiring, and the
+front-end rows run their blocks' schematics.
+
+Four faults are planted, each a patch applied to a copy of the project, and
+each is caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - miller_quarter
+     - the Miller capacitors of the op-amps at a quarter of their value
+     - core phase margin (``picket_core.toml``)
+   * - cap_via_missing
+     - the via stacks to the capacitors left out of the layout
+     - LVS (``picket_core.toml``)
+   * - split_unit_dummy
+     - one unit of the split diode drawn as a dummy, so the reference ring
+       takes 10/18 of I_R and the model sees a K_R about 11 % higher
+     - error after trim (``picket_therm.toml``)
+   * - trim_unsigned
+     - trim added to the count without sign extension
+     - logic bench (``picket_therm.toml``)
 
 Outside CI, the gain ratio of the two rings with the input split has a
 sigma of 0.49 % over 12 samples at tt (``signoff sim
 signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
-schematic ring).
+schematic ring, 2026-12-23, before the stage change of design note 2.20).
 
-The pulling run feeds the extracted rings from the sensor at 25.7 C on the
-typical corner, where their rates are 0.2 % apart, for 400 us (``make
-pulling``, 46 minutes on one core on 2026-12-23). The ratio of the rates is
-1.00208 over the run and 1.00207, 1.00207 and 1.00210 in its thirds, with 4
-slips of one ring against the other. The short trim runs at 25 and 27 C give
-1.00188 at 25.7 C by interpolation. A pair pulled into lock would read
-exactly 1, so the rings do not pull. The extracted netlist holds no
-capacitor between the ring nodes of the two rings. A ring node couples by
-0.02 fF to each of two pull-up source nodes of the other ring, and by
-0.11 fF to ictl_r.
-
-Not built: the real-number model and its agreement row, the counter's
-self-checking bench, reset test and flow, and the two planted faults in the
-model and the logic. Each is listed in ``signoff/pending`` with its reason,
-as are the rows that miss: the error after trim over mismatch seeds at
-ss_cold and the f0 rows.
+@PULLING@

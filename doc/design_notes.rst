@@ -307,6 +307,26 @@ extracted core the enable case settles in 39.3 us at ss_cold and -20 C,
 signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``, with the
 deck of note 4.11). The row is met, with 0.7 us to spare at ss_cold.
 
+2.20 Fall that did not finish at ss_cold
+---------------------------------------
+
+At ss, 1.62 V and -20 C the input device of each stage (one dump unit,
+1.2/0.42) pulls its node down with little overdrive, because its gate, the
+node before, stops near 1.5 V at the clamp while tn sits near 0.68 V. At
+high current the half period ends before the fall does, the low level
+rises and f(I) bends upward (note 4.15). The input device is now three
+dump units in parallel (xn1a to xn1c), which keeps the low level within
+80 mV over 0.5 to 1.5 times the 27 C current (0.64 to 0.72 V at ss_cold and
+-20 C). The extra gate load slows the rings by about 13 %. The reference of
+the whole core runs at 3.71 MHz at tt and 27 C, 3.32 to 3.39 MHz at
+ss_cold and 4.10 to 4.25 MHz at ff_hot over -20 to 85 C, so ss_cold sits a
+little below the 3.5 MHz of the plan. The model then agrees with the
+extracted core within 0.08 C at tt, 0.88 C at ss_cold and 0.13 C at ff_hot
+(``signoff sim signoff/picket_therm.toml model --corner
+tt,ss_cold,ff_hot``, 2026-12-24). The spans of the trim, untrimmed and
+model benches were raised from 6 to 6.5 us, so that the 5.5 us after the
+first microsecond hold 18 reference periods at 3.32 MHz.
+
 3. Counter
 ==========
 
@@ -319,6 +339,25 @@ fout_r domains never fired and those domains stayed unknown. Hardware clears
 on the level and is not affected. The bench wrapper of the counter passes en
 on 1 ps late, so that it falls from high impedance after the processes are
 armed. The counter itself is unchanged, and its testbench starts the same way.
+
+3.2 Model conversion that timed out
+-----------------------------------
+
+The first conversion of the counter on the VCO model returned 4095, the
+timeout code, with both model rings running at 4.25 MHz. en was given its
+low value in its declaration, so it never fell and no domain was reset,
+and the window stayed unknown. The conversion top now leaves en unknown
+at power-up and drives it low in its first step, two clock cycles before
+the conversion, as the reset rule of the counter asks.
+
+3.3 Model ring that ran on a negative rate
+------------------------------------------
+
+A line f0 + K I that falls below zero still gave the model ring a running
+output, half a period late, so a table with a negative f0 and a small
+current would have shown a dead ring as alive. The model now holds a ring
+still wherever its line gives no positive rate, and the model's tests
+expect 4095 from such a ring.
 
 4. Benches
 ==========
@@ -451,6 +490,53 @@ finished, so the figures of that run were read from its output with
 ``python3 -m picket.post pulling``. The deck no longer sets a temperature,
 and ``make pulling`` passes it with ``--at temp=25.7``.
 
+4.13 Model bench past its budget
+-------------------------------
+
+The first model bench fitted each ring's line through five currents (0.5,
+0.75, 1, 1.25 and 1.5 times the 27 C current) and took 15 minutes at tt on
+one core, ten of them in the ring runs. The same runs fitted through 0.5, 1
+and 1.5 times gave readings within 0.05 C of the five-point lines (0.30 C
+against 0.25 C at tt and 85 C), so the bench now runs three currents, each
+for 17 periods at 0.9 of the ring's 27 C rate scaled by the current.
+
+4.14 Temperature ring short of 16 periods at ss_cold
+----------------------------------------------------
+
+At ss_cold and -20 C the model bench's whole-core run showed 15 periods of
+the temperature ring in its 5 us span, and the bench stopped. The span is
+the trim bench's, whose mu needs 16 periods of the reference ring and a
+quarter of that of the temperature ring. The model bench now takes mu in
+the same way, and uses 16 periods only for the reference ring's rate.
+
+4.15 Model line against the bent rings at ss_cold
+-------------------------------------------------
+
+The first model bench on the extracted core agreed within 0.27 C at tt and
+0.38 C at ff_hot but missed by 3.92 C at ss_cold and -20 C (``signoff sim
+signoff/picket_therm.toml model --corner tt,ss_cold,ff_hot``, 2026-12-24).
+There the temperature ring runs at 0.86 and the reference ring at 1.02
+times the 27 C current, and the rings' swing shrank with current: 0.774 V,
+0.769 V, 0.752 V and 0.641 V at 0.75, 1, 1.25 and 1.5 times, with the low
+level rising from 0.70 V to 0.86 V. f(I) therefore bent upward (1.92, 3.67
+and 5.75 MHz at 0.5, 1 and 1.5 times), and its slope differed between the
+two rings' currents by more than a line over the fit range can follow.
+
+1. A line over 0.75 to 1.25 times, three currents (hand run of the bench's
+   ring deck at ss_cold, -20 C): 2.15 C. Five currents over the same range:
+   1.91 C. The fit range was not the cause, and the bench keeps 0.5 to 1.5
+   times, the range that the model must cover.
+2. A pull-down cascode two and four times wider in the schematic ring at
+   ss, 1.62 V and -20 C, with 12 fF of wire on each node, left the low level
+   within 3 mV (0.81 V at 1.36 uA), so the cascode does not set it.
+3. The stage's input device as two dump units: the low level at 1.36 uA
+   fell to 0.72 V and the model missed by 1.39 C at ss_cold, 0.14 C at tt
+   and 0.32 C at ff_hot on the extracted core. The rings alone at the two
+   operating currents gave the whole core's mu within 4e-5, so the rest is
+   the shape of f(I) between the fit points.
+
+The kept fix is described in note 2.20.
+
 5. Layout
 =========
 
@@ -509,3 +595,15 @@ ss_cold. sigma(K_T/K_R) is 0.49 % over 12 samples at tt (``signoff sim
 signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
 schematic ring). A clamp and replica of larger W/L, which give the
 pull-up more room at ss_cold, are the next step.
+
+5.4 Ring inputs brought out as pins
+-----------------------------------
+
+The model needs the front end's currents and each ring's f(I) on the
+extracted core, but the core joined the front end's sinks to the ring
+inputs inside, so neither could be reached. The ictl straps now stop short
+of the front end's exits, and the core has four more pins: sink_t and
+sink_r on the front end's exits and ictl_t and ictl_r on the ring straps.
+picket_analog and the core's own loop bench join each pair. The core passes
+DRC in KLayout and Magic and matches in netgen with the new pins (``signoff
+run signoff/picket_core.toml --only drc,lvs``, 2026-12-24).

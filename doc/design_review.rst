@@ -87,21 +87,21 @@ through both schemes.
      - moderate
      - Timeout counted from en rising. Capture only after the synchronised
        temperature gate has been seen high and then low.
-     - Counter testbench cases with fout_t held at 0 and at 1 and fout_r
-       held, each ending in code 4095
+     - ``logic`` bench on the VCO model: fout_t held at 0 and at 1 and
+       fout_r held, each ending in code 4095 at cycle 65536
    * - 10
      - With en high from power-up, the counter's flops start at random.
      - moderate
      - en must be low for two clock cycles after VDD is valid. The ramp case
        of the start-up bench judges the analog blocks alone.
-     - ``startup`` bench ramp case; Icarus reset test (not built yet)
+     - ``startup`` bench ramp case; ``reset`` test in Icarus
    * - 11
      - The power table did not add up, and d_cosim draws no current.
      - moderate
-     - The transistors' power is the row, 139.3 uW at tt on the extracted
-       core. The logic's share from the flow is stated apart once the flow
-       runs.
-     - ``power`` row (transistors only)
+     - The transistors' power is the row, on the extracted core. The logic's
+       share, from the flow's power report on the routed counter at the
+       typical corner, is stated beside it in the datasheet (section 8).
+     - ``power`` row (transistors only); ``flow`` bench
    * - 12
      - The trim budget left out product quantisation and trim rounding.
      - moderate
@@ -185,17 +185,21 @@ through both schemes.
      - serious
      - The ictl diode is one bias unit, so the copies take about 3.5 times
        the share of ictl that the first ring gave them. The extracted
-       reference runs at 3.7 MHz at ss_cold, 4.25 MHz at tt and 5.0 MHz at
-       ff_hot (design notes 5.1 and 5.3). Every span holds 16 reference
-       periods at the slowest corner after 1 us of settling.
+       reference now runs at 3.3 to 3.4 MHz at ss_cold, 3.7 MHz at tt and
+       4.1 to 4.25 MHz at ff_hot (design notes 5.1, 5.3 and 2.20). Every span
+       holds 16 reference periods at the slowest corner after 1 us of
+       settling.
      - Every frequency bench at ss_cold; ``conversion`` rows
    * - E2
      - f0 and K were fitted over 0.5 to 3 uA, where the rings no longer run.
      - moderate
      - The ``vco_fi`` deck fits over 0.5 to 1.5 uA, around the 1 uA that each
        ring carries at 27 C, and takes f0 as a share of f at 1 uA. The f0 rows
-       keep their limit and stay open.
-     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows
+       keep their limit and stay open. The model bench fits the extracted
+       rings over 0.5 to 1.5 times their own 27 C current at -20, 27 and
+       85 C.
+     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows;
+       ``model_agreement`` row
    * - E3
      - Two rings at one rate can pull into lock through coupling, which would
        flatten the reading around 27 C.
@@ -204,11 +208,11 @@ through both schemes.
        between them and their own supply straps. The extracted netlist holds
        no capacitor between the ring nodes of the two rings. Over 400 us at
        rates 0.2 % apart the ratio is 1.00208, the same in each third, with
-       4 slips (datasheet, section 8).
+       4 slips (datasheet, section 11).
      - ``make pulling`` (extracted rings, 25.7 C)
    * - E4
      - code had no reset, so it was unknown in Icarus until the first capture.
      - moderate
      - code and done clear while en is low, and code reads 0 then.
-     - Counter testbench (``tests/test_counter.py``); the Icarus reset test
-       of the specification is still to be built
+     - Counter testbench (``tests/test_counter.py``); ``reset`` test in
+       Icarus

@@ -413,9 +413,9 @@ def front_end():
     a2 = {"vdd": "vdd", "vss": "vss", "en": "en", "ib": "ib2", "inp": "e1", "inn": "fb",
           "out": "ctat_amp"}
     ptat = {"vdd": "vdd", "vss": "vss", "en": "en", "gate": "ptat_gate", "x": "x", "e1": "e1",
-            "e2": "e2", "ip_t": "ictl_t", "ip_r": "ictl_r"}
+            "e2": "e2", "ip_t": "sink_t", "ip_r": "sink_r"}
     ctat = {"vdd": "vdd", "vss": "vss", "en": "en", "gate": "ctat_gate", "fb": "fb",
-            "ic_r": "ictl_r"}
+            "ic_r": "sink_r"}
     amp1, amp2 = opamp("xamp1.", a1), opamp("xamp2.", a2)
     core = ptat_core("xptat.", ptat)
     rows = [
@@ -445,10 +445,10 @@ def front_end():
 # ---------------------------------------------------------------------------
 
 FRONT_PORTS = ["vdd", "vss", "en", "ib1", "ib2", "e1", "e2", "x", "fb", "ptat_amp", "ptat_gate",
-               "ctat_amp", "ctat_gate", "ictl_t", "ictl_r"]
+               "ctat_amp", "ctat_gate", "sink_t", "sink_r"]
 CORE_PORTS  = ["vdd", "vss", "en", "ib1", "ib2", "e1", "e2", "ptat_amp", "ptat_gate",
-               "ctat_amp", "ctat_gate"]
-RING_EXITS  = ["vdd", "vss", "en", "ictl_t", "ictl_r"]
+               "ctat_amp", "ctat_gate", "sink_t", "sink_r"]
+RING_EXITS  = ["vdd", "vss", "en", "sink_t", "sink_r"]
 
 # Ring region above the front end for both VCOs, the split diode and the
 # rings' own straps. Its height is what layout/rings.py needs for the

@@ -13,17 +13,17 @@ from devices import label, rect, via, wire
 # Device sizes (um), as in cells/vco.sp and cells/ictl_split.sp
 # ---------------------------------------------------------------------------
 # Each row holds one schematic device: total w, l and the fingers it is
-# drawn in. Parallel copies (xns1 and xns2, xpc1 and xpc2, xnd1 and xnd2)
-# and the four-device arrays share their row. Keep fingers of long pfets
-# under 29 um wide, because the middle of a wider source or drain lies
-# more than 15 um from the guard ring's n-tap (LU.3).
+# drawn in. Parallel copies (xns1 and xns2, xn1a to xn1c, xpc1 and xpc2,
+# xnd1 and xnd2) and the four-device arrays share their row. Keep fingers of
+# long pfets under 29 um wide, because the middle of a wider source or drain
+# lies more than 15 um from the guard ring's n-tap (LU.3).
 
 SIZE = {
     # stages
     "xpu":     (70,   10,   1),
     "xps":     (16,   0.5,  2),
     "xnen":    (1.2,  0.15, 1),
-    "xn":      (1.2,  0.42, 1),   # xn1 and xn2a to xn2d
+    "xn":      (1.2,  0.42, 1),   # xn1a to xn1c and xn2a to xn2d
     "xnc":     (0.42, 1,    1),
     "xns":     (14,   14,   1),
     "xcl":     (4,    1,    1),
@@ -130,8 +130,8 @@ def stage(nand, hold):
         w_en, l_en, nf_en = finger("xnen")
         small.append(mos("nfet_01v8", w_en, l_en, alternate("out", "mid", nf_en),
                          ["en"] * nf_en, "vss"))
-    small += [mos("nfet_01v8_lvt", w_n, l_n, [first, "tn", "ta", "vdd", "tb", "tn"],
-                  ["in", "gn", "gn", "gn", "gn"], "vss"),
+    small += [mos("nfet_01v8_lvt", w_n, l_n, [first, "tn", first, "tn", "ta", "vdd", "tb", "tn"],
+                  ["in", "in", "in", "gn", "gn", "gn", "gn"], "vss"),
               mos("nfet_01v8_lvt", w_nc, l_nc, alternate("tn", "z", nf_nc), ["gn"] * nf_nc, "vss")]
 
     # node rows last, next to the port edge, so that in and out stay short
@@ -352,10 +352,13 @@ def draw_rings(cell, region, exits):
         raise ValueError(f"rings need RING_HEIGHT of {ry - r_low - y0:.1f} um")
 
     # supply, enable and ictl straps of each ring, joined at the exits
+    # The ictl straps stop short of the front end's sink exits below them,
+    # and carry the rings' own ictl pins, so that the model bench can meter
+    # the front end's currents and drive the rings apart.
     half = TRUNK_WIDTH / 2
     for number, (net, ring) in enumerate(tracks):
         level = y0 + (number + 1) * TRACK_PITCH
-        outer = net if net != "ictl" else f"ictl_{ring}"
+        outer = net if net != "ictl" else f"sink_{ring}"
         exit_x = exits[outer][0]
         if ring == "t":
             trunk_x, low, _ = t_floor.trunks[net]
@@ -363,7 +366,11 @@ def draw_rings(cell, region, exits):
         else:
             ring_x, ring_y = rx - r_exits[net][0], ry - r_exits[net][1]
         wire(cell, "m2", [(exit_x, level), (ring_x, level)], TRACK_WIDTH)
-        rect(cell, "m3", exit_x - half, y0 - 0.2, exit_x + half, level + 0.25)
+        if net == "ictl":
+            rect(cell, "m3", exit_x - half, level - 0.25, exit_x + half, level + 0.25)
+            label(cell, "m3", exit_x, level, f"ictl_{ring}", size=0.3)
+        else:
+            rect(cell, "m3", exit_x - half, y0 - 0.2, exit_x + half, level + 0.25)
         rect(cell, "m3", ring_x - half, level - 0.25, ring_x + half, ring_y + 0.2)
         via(cell, exit_x, level, "m2", "m3")
         via(cell, ring_x, level, "m2", "m3")

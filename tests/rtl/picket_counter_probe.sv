@@ -36,4 +36,27 @@ module picket_counter_probe #(
     // bench only, read across the hierarchy
     assign window = counter.window;
 
+    // progress in the simulator's log, flushed as it happens
+    logic opened = 1'b0;
+
+    always @(posedge window) begin
+        if (window === 1'b1) begin
+            opened = 1'b1;
+            $display("progress: window opens at %0.2f us", $realtime / 1000.0);
+            $fflush;
+        end
+    end
+
+    always @(negedge window) begin
+        if (opened && window === 1'b0) begin
+            $display("progress: window closes at %0.2f us", $realtime / 1000.0);
+            $fflush;
+        end
+    end
+
+    always @(posedge done) begin
+        $display("progress: done at %0.2f us, code %0d", $realtime / 1000.0, code);
+        $fflush;
+    end
+
 endmodule

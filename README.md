@@ -21,41 +21,54 @@ Picket-therm is a ratiometric temperature-to-digital converter in SKY130, placed
 
 ## Results
 
-The sensor rows below run on the extracted core, with the pnp pair, the bias and the level buffers from their schematics, and were simulated by `signoff run signoff/picket_therm.toml` on 2026-12-23. The start-up row comes from `signoff sim signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot` with the final start-up deck, and the core rows from `signoff run signoff/picket_core.toml` on the same day (SIGNOFF PASS). Rows that miss stay open in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
+The sensor rows below run on the extracted core, with the pnp pair, the bias and the level buffers from their schematics. The model rows run the real-number VCO model on parameters that the same bench takes from the extracted core at each corner, and the logic rows run the counter on the model and through the stock OpenROAD flow. Every figure is from `signoff run signoff/picket_therm.toml` on 2026-12-24, except the supply shift, which comes from `signoff sim signoff/picket_therm.toml supply --corner tt,ss_cold,ff_hot` after its span was lengthened that day, and the core rows from `signoff run signoff/picket_core.toml` on the same day (SIGNOFF PASS). Rows that miss stay open in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 2.39 C | ss_cold (0.07 C at tt, 0.98 C at ff_hot) | met |
-| error before trim, 10 mismatch seeds a corner | ±15 C | 11.57 C | ss_cold | met |
-| reading shift, 1.62 to 1.98 V at 27 C | 1.5 C | 0.14 C | tt and ss_cold | met |
-| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.59 LSB | ff_hot (0.40 at tt, 0.22 at ss_cold) | met |
+| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 2.27 C | ss_cold (0.10 C at tt, 1.28 C at ff_hot) | met |
+| error before trim, 10 mismatch seeds a corner | ±15 C | 7.84 C | ss_cold, sample 7 | met |
+| reading shift, 1.62 to 1.98 V at 27 C | 1.5 C | 0.13 C | tt | met |
+| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.40 LSB | tt (0.18 at ss_cold, 0.04 at ff_hot) | met |
 | conversion at the typical corner | ±1 LSB | 0.40 LSB | tt | met |
 | phase margin, PTAT loop | ≥ 55° | 79.0° | ff_hot, 85 C | met |
 | phase margin, CTAT loop | ≥ 55° | 85.0° | ff_hot, 85 C | met |
-| supply power during conversion (transistors only) | 340 uW | 139.3 uW | tt | met |
-| start-up from enable, every current within 1 % | 40 us | 39.3 us | ss_cold, -20 C | met |
-| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 4.87 C | ss_cold, sample 4 | missed |
-| VCO f0/f at 1 uA (schematic ring) | 0.001 | 0.069 | ss_cold, 27 C | missed |
-| drawn core: DRC (KLayout, Magic) and LVS (netgen) | 0 errors, match | 0, match | 314 x 730 um | met (layout) |
+| supply power during conversion (transistors only) | 340 uW | 138.9 uW | tt, with 50.7 uW of logic from the flow beside it | met |
+| start-up from enable, every current within 1 % | 40 us | 39.2 us | ss_cold, -20 C | met |
+| model against the extracted transistors (model) | 1.0 C | 0.88 C | ss_cold, -20 C (0.08 C at tt, 0.13 C at ff_hot) | met |
+| quantisation step, 4096 window (model, stretch) | 0.15 C | 0.157 C | ss_cold (0.152 C at tt) | missed |
+| counter bench on the model, reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | met |
+| counter through OpenROAD: violations, setup, hold slack | 0, ≥ 0, ≥ 0 ns | 0, 72.1 ns, 0.20 ns | slow and fast, 5 % derate | met |
+| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 3.37 C | ss_cold, sample 7 | missed |
+| VCO f0/f at 1 uA (schematic ring, own row) | 0.001 | 0.060 | ss_cold, -20 C | missed |
+| drawn core: DRC (KLayout, Magic) and LVS (netgen) | 0 errors, match | 0, match | 317 x 730 um | met (layout) |
 | drawn core: worse converter loop's phase margin | ≥ 55° | 79.8° | ff_hot, 85 C | met (extracted) |
-| model agreement, quantisation step (model) | 1.0 C, 0.15 C | | | not built yet |
+| planted faults (two in the core, one in the rings, one in the counter) | caught | 4 of 4 | | met |
 
 ![error after trim](doc/trim_error.png)
 
 ## Use
 
-Two commands cover normal work. Both build the counter image for co-simulation first.
+The first command runs one 4096-cycle conversion of the counter on the VCO model, in about a second, at the temperature and corner given (27 C and tt by default). It prints the code, the reading, and the trim that a one-point trim at 27 C would set.
+
+```
+make convert TEMP=60 CORNER=ss_cold
+```
 
 | command | what it does |
 |---|---|
-| `make convert` | one conversion of the whole circuit at the typical corner, printing the code, mu and the reading (about 7 minutes on one core, with nothing printed until it ends) |
-| `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/` |
+| `make convert` | one conversion on the model (`TEMP`, `CORNER` = tt, ss_cold or ff_hot) |
+| `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/`; this is the test command that CI runs |
+| `make convert-transistors` | one conversion of the whole circuit on the extracted core at tt with a 128-cycle window, 7 minutes on one core of a busy machine, printing the window's progress as it goes |
+| `make model-sweep`, `make trim-search` | the model at 1 C steps from -20 to 85 C at each corner, and every trim code at 27 C, written to `doc/` |
+| `make model-parameters` | the model bench at the three corners, copied to `model/parameters/` |
+| `make flow` | the counter through the stock OpenROAD flow on sky130_fd_sc_hd |
+| `make noise` | the reading's noise, an estimate from `.noise` |
 
 `make gds` draws the core from `layout/core.py`, and `make crossings` and `make pulling` run the recorded benches that CI does not. `make tables` sweeps the gm/ID and stage-delay tables that `make sizes` reads to print every block's sizes with their reasons. `scripts/fit_reading.py` fits the reading curve of `picket/reading_constants.py` at the typical corner.
 
 ## Tools
 
-The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification at the corners in `signoff/picket_therm.limits.toml`, and the drawn core's DRC, LVS and extracted phase margin in `signoff/picket_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints.
+The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD 26Q2 and Yosys 0.69, Python 3.11 with the packages of `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification at the corners in `signoff/picket_therm.limits.toml`, and the drawn core's DRC, LVS and extracted phase margin in `signoff/picket_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it needs and calls `make check`.
 
 ## Contents
 
@@ -63,11 +76,13 @@ The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Magic
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the drawn core `picket_core.sp` and the analog top `picket_analog.sp` |
 | `layout/` | the gdstk script that draws the core from the kit's device generators |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench, the model bench's deck templates and the counter's Icarus benches |
 | `rtl/` | the counter in SystemVerilog |
-| `picket/` | measurement, reading and post-processing in Python |
+| `model/` | the real-number VCO model, its conversion top and its parameters at each corner |
+| `flow/` | the OpenROAD flow script of the counter, its configuration and constraints |
+| `picket/` | measurement, reading, the model bench and the readers of the logic and flow runs, in Python |
 | `sizing/` | gm/ID and stage-delay decks, and the sizing scripts |
-| `scripts/` | the reading-curve fit, the crossing runs, the run-time listing and the plots |
+| `scripts/` | the reading-curve fit, the crossing runs, the run-time listing, the plots, the noise estimate and the transistor conversion |
 | `tests/` | pytest tests, the counter testbench and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
