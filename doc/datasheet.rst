@@ -27,7 +27,7 @@ reference cycles and halves the count, so the code is 4096 mu with
    mu = I_T / I_R = αΔVBE / (VBE + αΔVBE) = f_T / (2 f_R)
 
 in which the resistor value, the VCO gain and the supply cancel. mu is near
-0.5 at 27 C and rises by about 1/620 per C.
+0.5 at 27 C and rises by about 1/615 per C.
 
 ::
 
@@ -55,7 +55,7 @@ and drive the rings on their own.
 .. image:: layout.png
 
 The picture above is drawn by ``scripts/plot_layout.py`` from the core's GDS,
-which ``layout/core.py`` writes (314 x 730 um, 0.230 mm^2).
+which ``layout/core.py`` writes (317 x 730 um, 0.232 mm^2).
 
 2. Pins
 =======
@@ -144,17 +144,17 @@ below gives it from the model of section 7 at each corner.
      - en to done (clk cycles)
      - en to done (ms)
    * - tt, 27 C
-     - 4.23
-     - 10220
-     - 1.02
-   * - ss_cold, 85 C (slowest)
-     - 3.71
-     - 11579
+     - 3.69
+     - 11621
      - 1.16
+   * - ss_cold, 85 C (slowest)
+     - 3.30
+     - 12946
+     - 1.29
    * - ff_hot, 85 C (fastest)
-     - 4.95
-     - 8798
-     - 0.88
+     - 4.24
+     - 10198
+     - 1.02
 
 If no capture has happened 65536 clock cycles (6.55 ms) after en rose, the
 code is 4095 and done rises. A dead or stuck VCO of either kind therefore
@@ -173,7 +173,7 @@ with C0, S and Q fitted at the typical corner (tt, 1.8 V) by
 ``scripts/fit_reading.py``, which writes them to
 ``picket/reading_constants.py``. The values below are from the trim bench
 at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
---corner tt``, 2026-12-23, read by ``scripts/fit_reading.py --run``).
+--corner tt``, 2026-12-24, read by ``scripts/fit_reading.py --run``).
 
 .. list-table::
    :header-rows: 1
@@ -182,13 +182,13 @@ at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
      - Value
      - Meaning
    * - C0
-     - 2060.23
+     - 2060.39
      - code at 27 C
    * - S
-     - 6.5885 codes/C
-     - slope at 27 C, so one code is 0.152 C
+     - 6.6649 codes/C
+     - slope at 27 C, so one code is 0.150 C
    * - Q
-     - -5.85e-6 C/code^2
+     - -7.65e-6 C/code^2
      - curvature
 
 Each part is trimmed once, at one known temperature:
@@ -198,21 +198,21 @@ Each part is trimmed once, at one known temperature:
 2. Hold en low for at least two clock cycles, raise it, and wait for done.
    Read code.
 3. Compute trim = C0 - code, rounded to the nearest integer and clamped to
-   -128 to 127. C0 is 2060.23.
+   -128 to 127. C0 is 2060.39.
 4. Drive trim[7:0] with that value in two's complement for every later
    conversion. The counter adds it to the halved count and clamps the sum
    to 0 to 4094.
 5. Read the temperature as T = 27 + (code - C0)/S + Q (code - C0)^2.
 
-One trim step moves the code by exactly one, which is 0.152 C at 27 C on
+One trim step moves the code by exactly one, which is 0.150 C at 27 C on
 the extracted core at tt, against the 0.146 C per step of the
-specification (the slope of mu is 1/622 per C instead of 1/600). ``make
+specification (the slope of mu is 1/615 per C instead of 1/600). ``make
 trim-search`` ran every trim code at 27 C on the model at each corner
 (2026-12-24, ``doc/model_trim_search.csv``): every code equals the
 untrimmed code plus the trim, and the code nearest C0 is reached at the
-trim that the formula above gives (0 at tt and ff_hot, 1 at ss_cold). The
-trim range of ±127 codes covers ±19 C of offset, against the 11.6 C worst
-error before trim over mismatch. The error rows take the code as 4096 mu
+trim that the formula above gives (0 at tt, 1 at ss_cold and -1 at
+ff_hot). The trim range of ±127 codes covers ±19 C of offset, against the
+7.8 C worst error before trim over mismatch. The error rows take the code as 4096 mu
 from the frequency benches and include the rounding of the trim. A
 product reading adds the quantisation of one code at the trim and one at
 the reading, about 0.3 C together.
@@ -223,19 +223,20 @@ the reading, about 0.3 C together.
 The table below gives every row of the specification and the design's own
 rows at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
-The sensor rows run on the extracted core, with the pnp pair, the bias and
-the level buffers from their schematics. Rows marked schematic run their
-blocks' schematics. The figures are from ``signoff run
-signoff/picket_therm.toml`` on 2026-12-23. The start-up figures come from
-``signoff sim signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``,
-run after the start-up deck's ramp case was cut to 25 us (design note 4.11).
-The last row is from ``signoff run signoff/picket_core.toml`` on the same
-day (SIGNOFF PASS). Rows that miss
-stay open in ``signoff/pending``.
+The last column says what each row simulates. Extracted rows run the
+extracted core with the pnp pair, the bias and the level buffers from their
+schematics. The figures are from ``signoff run signoff/picket_therm.toml``
+on 2026-12-24 (SIGNOFF FAIL, see below), and the last row from ``signoff
+run signoff/picket_core.toml`` on the same day (SIGNOFF PASS). The supply
+bench of that run held only 15 reference periods at ss_cold and 1.98 V and
+gave no value there, so its span was raised from 6.5 to 7.5 us, and its row
+is from ``signoff sim signoff/picket_therm.toml supply --corner
+tt,ss_cold,ff_hot`` with the longer span. Rows that miss stay open in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 9 9 9 9 7 21
+   :widths: 32 8 8 8 8 6 14 16
 
    * - Row
      - Limit
@@ -244,34 +245,39 @@ stay open in ``signoff/pending``.
      - ff_hot
      - Unit
      - Status
+     - Simulated
    * - Error after one-point trim at 27 C, -20 to 85 C
      - ±3.0
-     - 0.07
-     - 2.39
-     - 0.98
+     - 0.10
+     - 2.27
+     - 1.28
      - C
      - met
+     - extracted
    * - Error before trim, 10 mismatch seeds a corner
      - ±15
-     - 8.55
-     - 11.57
-     - 9.78
+     - 6.01
+     - 7.84
+     - 6.32
      - C
      - met
-   * - Reading shift from 1.62 to 1.98 V at 27 C
+     - extracted
+   * - Reading shift from 1.62 to 1.98 V at 27 C (see below)
      - 1.5
-     - 0.14
-     - 0.14
-     - 0.11
+     - 0.13
+     - 0.12
+     - 0.10
      - C
      - met
+     - extracted
    * - Conversion with a 128-cycle window, code against 128 mu
      - ±1
      - 0.40
-     - 0.22
-     - 0.59
+     - 0.18
+     - 0.04
      - LSB
      - met
+     - extracted
    * - Phase margin of the PTAT loop, loaded by its VCOs (worst of -20, 27, 85 C)
      - ≥ 55
      - 80.5
@@ -279,6 +285,7 @@ stay open in ``signoff/pending``.
      - 79.0
      - deg
      - met
+     - extracted
    * - Phase margin of the CTAT loop, loaded by its VCO
      - ≥ 55
      - 87.2
@@ -286,83 +293,135 @@ stay open in ``signoff/pending``.
      - 85.0
      - deg
      - met
+     - extracted
    * - Supply power during conversion, transistors only
      - 340
-     - 139.3
+     - 138.9
      - 
      - 
      - uW
      - met at tt
+     - extracted
    * - Start-up from en, every current within 1 % (worst of -20 and 85 C)
      - 40
-     - 30.7
-     - 39.3
-     - 23.0
+     - 30.8
+     - 39.2
+     - 22.7
      - us
      - met
-   * - Model agreement with the extracted transistors
+     - extracted
+   * - Model agreement with the extracted transistors (worst of -20, 27, 85 C)
      - 1.0
-     - 
-     - 
-     - 
+     - 0.08
+     - 0.88
+     - 0.13
      - C
-     - not built yet
+     - met
+     - model and extracted
    * - Error after trim, stretch
      - ±1.5
-     - 0.07
-     - 2.39
-     - 0.98
+     - 0.10
+     - 2.27
+     - 1.28
      - C
      - missed at ss_cold
+     - extracted
    * - Quantisation step, 4096 window, stretch
      - 0.15
-     - 
-     - 
-     - 
+     - 0.152
+     - 0.157
+     - 0.150
      - C
-     - not built yet (0.152 C from S)
+     - missed
+     - model
+   * - Failures of the self-checking counter bench
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - met
+     - model
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - met
+     - Icarus
+   * - Routing violations of the counter
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - met
+     - flow
+   * - Worst setup slack, slow and fast, 5 % derate
+     - ≥ 0
+     - 72.08
+     - 
+     - 
+     - ns
+     - met
+     - flow
+   * - Worst hold slack, slow and fast, 5 % derate
+     - ≥ 0
+     - 0.20
+     - 
+     - 
+     - ns
+     - met
+     - flow
    * - Error after trim for each of 10 mismatch seeds
      - ±3.0
-     - 1.26
-     - 4.87
-     - 2.28
+     - 1.86
+     - 3.37
+     - 2.62
      - C
      - missed at ss_cold
-   * - N_T:N_R copy ratio change over ictl and supply (schematic)
+     - extracted
+   * - N_T:N_R copy ratio change over ictl and supply
      - 0.2
      - 0.024
      - 0.031
      - 0.019
      - %
      - met
-   * - Follower gate headroom below the A2 output limit (schematic)
+     - schematic
+   * - Follower gate headroom below the A2 output limit
      - ≥ 0.1
      - 0.684
      - 0.364
      - 1.034
      - V
      - met
-   * - Follower M5 drain-source voltage (schematic)
+     - schematic
+   * - Follower M5 drain-source voltage
      - ≥ 0.1
      - 0.665
      - 0.229
      - 1.140
      - V
      - met
-   * - Front-end current ratio change, 1.62 to 1.98 V (schematic)
+     - schematic
+   * - Front-end current ratio change, 1.62 to 1.98 V
      - 5e-4
      - 8.3e-5
      - 9.3e-5
      - 1.2e-4
      - 
      - met
-   * - VCO f0/f at 1 uA, worst of -20, 27 and 85 C (schematic ring)
+     - schematic
+   * - VCO f0/f at 1 uA, worst of -20, 27 and 85 C
      - 0.001
-     - 0.027
-     - 0.069
-     - 0.024
+     - 0.019
+     - 0.060
+     - 0.008
      - 
      - missed
+     - schematic ring
    * - Phase margin of the worse loop, extracted core alone
      - ≥ 55
      - 80.7
@@ -370,10 +429,12 @@ stay open in ``signoff/pending``.
      - 79.8
      - deg
      - met
+     - extracted
 
-The analog power is 98.9 uW at ss_cold and 205.3 uW at ff_hot in the same
-conversion bench. The logic draws no current in co-simulation, so the
-counter's power is left to its flow estimate, which is not run yet.
+The analog power is 98.4 uW at ss_cold and 204.5 uW at ff_hot in the same
+conversion bench. The logic, the model and the flow rows do not depend on
+the sensor's corner and run once. Both planted faults of this
+configuration were caught in the same run (section 11).
 
 The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
 bench of the same run.
@@ -405,7 +466,7 @@ compares the model's reading with the reading of the transistors' mu. The
 parameters of each corner are kept in ``model/parameters/`` (copied from the
 bench by ``make model-parameters``) for the logic bench and the make targets.
 The plot below shows the extracted rings' f(I) at tt with their lines, from
-the model bench's run at tt on 2026-12-24.
+the model bench's run at tt in the sign-off run of section 6.
 
 .. image:: ring_fi.png
 
@@ -419,57 +480,57 @@ The table below gives the model's figures from the sign-off run of section 6.
      - ss_cold
      - ff_hot
    * - I_T at -20, 27, 85 C (uA)
-     - @IT_TT@
-     - @IT_SS@
-     - @IT_FF@
+     - 0.881, 1.021, 1.178
+     - 0.783, 0.907, 1.047
+     - 1.020, 1.183, 1.366
    * - I_R at -20, 27, 85 C (uA)
-     - @IR_TT@
-     - @IR_SS@
-     - @IR_FF@
+     - 2.066, 2.028, 1.964
+     - 1.838, 1.804, 1.746
+     - 2.393, 2.349, 2.275
    * - f0/f of the temperature ring at -20, 27, 85 C
-     - @F0_TT@
-     - @F0_SS@
-     - @F0_FF@
+     - 0.021, 0.017, 0.003
+     - 0.051, 0.044, 0.030
+     - 0.011, 0.003, 0.004
    * - Model minus transistors at -20, 27, 85 C (C)
-     - @D_TT@
-     - @D_SS@
-     - @D_FF@
+     - -0.05, -0.06, 0.08
+     - -0.88, -0.06, 0.56
+     - -0.06, -0.00, 0.13
    * - Model agreement, worst (limit 1.0 C)
-     - @A_TT@
-     - @A_SS@
-     - @A_FF@
+     - 0.08
+     - 0.88
+     - 0.13
    * - One code with the 4096 window (stretch 0.15 C)
-     - @S_TT@
-     - @S_SS@
-     - @S_FF@
+     - 0.152
+     - 0.157
+     - 0.150
 
-The model agrees within 1 C at tt and ff_hot but misses by about 3.9 C at
-ss_cold and -20 C. There the extracted rings' swing shrinks with current,
-so their f(I) bends between the currents of the two rings and no line over
-the fit range follows it (design note 4.15). The row stays open in
-``signoff/pending``.
+The model agrees within 1 C at every corner. The largest difference is at
+ss_cold and -20 C, where the two rings run at 0.86 and 1.02 times the 27 C
+current and the rings' f(I) still bends a little between them (design
+notes 2.20 and 4.15). One code of the 4096 window spans 0.150 to 0.157 C
+between -20 and 85 C, so the quantisation stretch row misses.
 
 The runs below are too long for CI and run on the model. ``make
 model-sweep`` converts at 1 C steps from -20 to 85 C at each corner with a
 27 C trim taken on the same model (2026-12-24, ``doc/model_sweep.csv``).
 The parameters between the characterised temperatures lie on a parabola
-through the three. The worst errors after trim are 0.27 C at tt (85 C),
--1.92 C at ss_cold (73 C) and -0.96 C at ff_hot (-20 C), product
-quantisation included. At ss_cold these inherit the model's own miss there.
+through the three. The worst errors after trim are -0.20 C at tt (63 C),
+-1.74 C at ss_cold (82 C) and -0.77 C at ff_hot (-20 C), product
+quantisation included.
 
 .. image:: model_error.png
 
 8. Power, energy and noise
 ==========================
 
-The transistors draw @P_TT@ uW at tt during a conversion (the power row of
+The transistors draw 138.9 uW at tt during a conversion (the power row of
 section 6). d_cosim draws no current, so the counter's share comes from the
 flow (``make flow``, 2026-12-24). OpenROAD's power report on the routed
 counter with the typical Liberty (tt, 1.8 V, 25 C), its extracted
 parasitics, clk at 10 MHz, both rings at 4 MHz and data nets at 0.1
-transitions per clk period gives @P_LOGIC@ uW, so the macro draws about
-@P_TOTAL@ uW. With 1.02 ms from en to done at tt, one conversion takes about
-@ENERGY@ uJ.
+transitions per clk period gives 50.7 uW, so the macro draws about
+190 uW. With 1.16 ms from en to done at tt, one conversion takes about
+0.22 uJ.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise below is an estimate from ``.noise``. ``make
@@ -477,9 +538,9 @@ noise`` (``scripts/noise_estimate.py`` on ``benches/noise.sp``, schematic
 cells at tt, 1.8 V and 27 C, 2026-12-24) linearises the front end and both
 rings at their operating point and integrates the relative noise of mu,
 correlation through the shared I_P included, under the sinc^2 weighting of
-a 0.96 ms window from 0.1 Hz to 10 MHz. It gives sigma(mu)/mu of 1.24e-4,
-which is 0.038 C rms of reading (0.25 of a code). About 97 % of it is
-flicker noise, so it falls to 0.028 C from 10 Hz. The pnp pair gives 51 %
+the 1.11 ms window of tt from 0.1 Hz to 10 MHz. It gives sigma(mu)/mu of
+1.22e-4, which is 0.037 C rms of reading (0.25 of a code). About 97 % of it
+is flicker noise, so it falls to 0.027 C from 10 Hz. The pnp pair gives 51 %
 of the variance, A1 35 % and the PTAT core 12 %. The jitter that the ring
 stages' own noise gives a running ring is not in the estimate, because the
 rings sit at their metastable point in ``.noise``.
@@ -490,9 +551,13 @@ rings sit at their metastable point in ``.noise``.
 Each block's shortest bench was run once at the crossings of the
 specification's ranges by ``make crossings`` (``scripts/crossings.py``, which
 runs ``signoff sim`` on a copy of the configuration with these corners
-alone) on 2026-12-23. The loop, supply and start-up benches ran on the
-extracted core. The f(I) bench runs the schematic ring, and the front-end
-benches run their blocks' schematics. The table gives the figures.
+alone). The front-end benches ran on 2026-12-23 and run their blocks'
+schematics, which have not changed since. The f(I), loop, supply and
+start-up benches were run again on 2026-12-24 with the stage of design note
+2.20 (``python3 scripts/crossings.py vco_fi loop supply startup``, and the
+supply bench once more with its 7.5 us span). The loop, supply and start-up
+benches run the extracted core, and the f(I) bench the schematic ring. The
+table gives the figures.
 
 The crossings are ss at -20 C and 1.98 V with the passives high, ff at 85 C
 and 1.62 V with the passives low, each extreme corner with its passives
@@ -516,69 +581,75 @@ as its row is, and every other bench at the crossing's own temperature.
      - 0.031
      - 0.727, 0.589
      - 9.3e-5
-     - 6.00, 0.021
+     - 5.02, 0.015
      - 83.0, 91.7
-     - 0.14
+     - 0.12
      - 37.3
    * - ff, 1.62 V, 85 C, R and C low
      - 0.001698
      - 0.019
      - 0.672, 0.780
      - 1.15e-4
-     - 8.55, 0.058
+     - 6.99, 0.040
      - 79.2, 84.7
-     - 0.11
-     - 21.6
+     - 0.10
+     - 21.9
    * - ff, 1.98 V, 85 C, R and C high
      - 0.001673
      - 0.020
      - 1.061, 1.161
      - 9.8e-5
-     - 6.51, 0.018
+     - 5.28, 0.0093
      - 82.4, 89.2
-     - 0.10
-     - 23.0
+     - 0.09
+     - 22.9
    * - ss, 1.62 V, -20 C, R and C low
      - 0.001697
      - 0.029
      - 0.343, 0.213
      - 1.10e-4
-     - 7.45, 0.072
+     - 6.34, 0.065
      - 80.4, 87.5
-     - 0.18
-     - 32.4
+     - 0.14
+     - 32.0
    * - sf, 1.8 V, 27 C
      - 0.001686
      - 0.023
      - 0.713, 0.535
      - 7.9e-5
-     - 6.76, 0.039
+     - 5.65, 0.033
      - 80.9, 89.1
-     - 0.18
+     - 0.12
      - 30.7
    * - fs, 1.8 V, 27 C
      - 0.001683
      - 0.025
      - 0.657, 0.800
      - 8.2e-5
-     - 7.61, 0.063
+     - 6.26, 0.057
      - 81.6, 88.6
-     - 0.15
-     - 23.0
+     - 0.12
+     - 23.2
 
 Every block works at every crossing, and each figure meets the row or plan
 target that it belongs to, except f0/f, which misses its 0.001 there as at
-the sign-off corners. The schematic ring carries no wiring, so it runs about
-1.7 times faster than the drawn one. Start-up is slowest at ss, -20 C and
-1.98 V (37.3 us against the 40 us limit), set by the temperature ring's
-ictl node, whose bias devices hold about 14,300 um^2 of gate.
+the sign-off corners. The schematic ring carries no wiring, so it runs
+about 1.7 times faster than the drawn one. Start-up is slowest at ss,
+-20 C and 1.98 V (37.3 us against the 40 us limit), set by the temperature
+ring's ictl node, whose bias devices hold about 14,300 um^2 of gate. At ss
+and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the slowest rate
+met, which sets the supply bench's span.
 
 10. Run times
 =============
 
-Every simulation run of the sign-off must stay under a third of the tool's
-30-minute time-out on one core. The table below gives the longest run of each
-bench, from ``scripts/run_times.py``, which reads the run folders' file times.
+Every simulation run of the sign-off must stay under a third of its
+time-out on one core. The table below gives the longest run of each bench
+in ``.ci/run`` on a clean clone of commit 8b9e14c on 2026-12-24, from
+``scripts/run_times.py``, which reads the run folders' file times, and for
+the model bench from its own folders. The model bench is one command of
+four ngspice runs in series with a 45-minute time-out, and every other run
+has the default of 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -587,58 +658,57 @@ bench, from ``scripts/run_times.py``, which reads the run folders' file times.
      - Runs
      - Longest run (s)
      - Where
+   * - trim
+     - 6
+     - 537
+     - ff_hot
+   * - model
+     - 3
+     - 527
+     - ff_hot
    * - startup
      - 6
-     - 490
-     - ff_hot, -20 C
-   * - trim
-     - 3
-     - 469
-     - ff_hot
+     - 520
+     - ff_hot, 85 C
    * - convert
      - 3
-     - 336
-     - ff_hot
+     - 470
+     - tt
    * - untrimmed
      - 30
-     - 190
-     - tt, sample 9
+     - 193
+     - tt, sample 8
    * - copy_ratio
      - 3
-     - 145
+     - 149
      - ss_cold
-   * - vco_fi
-     - 3
-     - 99
-     - ff_hot
    * - supply
      - 3
-     - 95
+     - 131
      - tt
+   * - vco_fi
+     - 3
+     - 95
+     - ss_cold
    * - core_loop
      - 18
-     - 26
-     - tt, 27 C
+     - 37
+     - ff_hot, 27 C
    * - loop
      - 9
-     - 19
-     - ss_cold, -20 C
+     - 26
+     - tt, 27 C
    * - front_end_supply, follower_margin
      - 12
-     - 9
-     - ss_cold
+     - 7
+     - ss_cold, -20 C
 
-The start-up times are from ``signoff sim signoff/picket_therm.toml startup
---corner tt,ss_cold,ff_hot`` with six runs at once, the core_loop times from
-``signoff run signoff/picket_core.toml``, and the rest from ``signoff run
-signoff/picket_therm.toml``, which ran up to ten simulations at once on eight
-cores, all on 2026-12-23. The longest run, 490 s, is 27 % of the time-out.
-In ``.ci/run`` on clean clones (eight runs at once on eight cores) the
-longest run was the trim at ff_hot, 493 s, for commit 5c770b9 (30.2 minutes
-and 173 CPU-minutes in all), and the start-up at ff_hot and 85 C, 528 s, for
-commit 92a9277 (31.3 minutes and 178 CPU-minutes), with the same figures. The pulling run takes 46 minutes on one core, past
-that budget, so CI never makes it and its bench carries a 120-minute
-time-out of its own.
+The trim runs include the three of the planted split fault. The flow took
+145 s and the logic bench 21 s. That CI run took 43.8 minutes and 250
+CPU-minutes on eight cores, with the pulling run of section 11 beside it at
+a lower priority. The longest run, 537 s, is 30 % of its time-out. The
+pulling run takes 46 minutes or more on one core, past that budget, so CI
+never makes it and its bench carries a 120-minute time-out of its own.
 
 11. Verification status
 =======================
@@ -657,7 +727,7 @@ run the schematic ring, which carries none of the drawn wiring, and the
 front-end rows run their blocks' schematics.
 
 Four faults are planted, each a patch applied to a copy of the project, and
-each is caught:
+each is caught in the sign-off runs of 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -684,4 +754,19 @@ sigma of 0.49 % over 12 samples at tt (``signoff sim
 signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
 schematic ring, 2026-12-23, before the stage change of design note 2.20).
 
-@PULLING@
+The pulling run feeds the extracted rings from the sensor at 25.7 C on the
+typical corner, where their rates are 0.2 % apart, for 400 us (``make
+pulling``, 2026-12-24, 85 minutes on one core of a loaded machine). The
+ratio of the rates is 1.00211 over the run and 1.00211, 1.00211 and
+1.00210 in its thirds, with 3 slips of one ring against the other. The
+short trim runs at 25 and 27 C give 1.00186 at 25.7 C by interpolation. A
+pair pulled into lock would read exactly 1, so the rings do not pull. On
+2026-12-23, with the stage before design note 2.20, the same run gave
+1.00208 with 4 slips. The extracted netlist of the CI run of section 10
+holds no capacitor between the ring nodes of the two rings. A ring node
+couples by 0.02 fF to each of two pull-up source nodes of the other ring,
+and by 0.11 fF to ictl_r.
+
+The rows that miss are listed in ``signoff/pending`` with their reasons and
+attempts: the error after trim over mismatch seeds at ss_cold, the f0 rows
+of the schematic ring, and the two stretch rows.

@@ -593,8 +593,8 @@ On the extracted core the error after trim at ss_cold is 2.39 C, and over
 schematic with the 240/20 diode. The error before trim reaches 11.6 C at
 ss_cold. sigma(K_T/K_R) is 0.49 % over 12 samples at tt (``signoff sim
 signoff/picket_therm.toml vco_mismatch --corner tt --samples 12``,
-schematic ring). A clamp and replica of larger W/L, which give the
-pull-up more room at ss_cold, are the next step.
+schematic ring). The stage's input device was widened next (note 2.20),
+which brought the mismatch case to 3.37 C at ss_cold.
 
 5.4 Ring inputs brought out as pins
 -----------------------------------
