@@ -88,7 +88,7 @@ flow:
 	$(PYTHON) -m picket.flow
 
 noise:
-	$(PYTHON) scripts/noise_estimate.py --window 1.11e-3
+	$(PYTHON) scripts/noise_estimate.py
 
 # ---------------------------------------------------------------------------
 # Runs too long for CI, recorded in the datasheet

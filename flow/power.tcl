@@ -2,7 +2,7 @@
 # power.tcl   logic power of the routed counter at the typical corner
 # ---------------------------------------------------------------------------
 # The flow reports power at its slow and fast corners only, with default
-# activity. This session reads the final layout and its extracted
+# activity. This OpenROAD run reads the final layout and its extracted
 # parasitics with the typical Liberty, tt_025C_1v80, and sets the activity
 # of one conversion: clk at 10 MHz, both rings at about 4 MHz, and every
 # data net at 0.1 transitions per clk period (1e6 per second).

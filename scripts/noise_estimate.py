@@ -17,12 +17,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from picket import reading, reading_constants  # noqa: E402
+from picket import measure, reading, reading_constants  # noqa: E402
 
 DECK = ROOT / "benches/noise.sp"
 FOLDER = ROOT / "build/noise"
 
-WINDOW_SECONDS = 0.96e-3
+WINDOW_SECONDS = 1.11e-3
 LOWEST_HZ = 0.1
 SPECTRA = {
     "mu": "noise_mu.txt",
@@ -97,18 +97,12 @@ def window_variance(frequency, power_density, window, lowest=LOWEST_HZ):
 
 def read_spectrum(path):
     """Frequency and amplitude density from a two-column wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"no noise output {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path} cannot be read: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != 2:
-        raise NoiseError(f"{path} holds a {table.shape[0]} x {table.shape[1]} table, not two columns of a sweep")
-    frequency, amplitude = table[:, 0], table[:, 1]
-    if not (np.all(np.isfinite(table)) and np.all(np.diff(frequency) > 0) and np.all(amplitude > 0)):
-        raise NoiseError(f"{path} holds a density that is not finite, not positive or not on a rising sweep")
+        [(frequency, amplitude)] = measure.read_wrdata(path, 1)
+    except measure.MeasureError as error:
+        raise NoiseError(f"no noise sweep: {error}") from error
+    if not np.all(amplitude > 0):
+        raise NoiseError(f"{path} holds a density that is not positive")
     return frequency, amplitude
 
 
