@@ -643,9 +643,10 @@ met, which sets the supply bench's span.
 10. Run times
 =============
 
-Every simulation run of the sign-off must stay under a third of its
-time-out on one core. The table below gives the longest run of each bench
-in ``.ci/run`` on a clean clone of commit 8b9e14c on 2026-12-24, from
+Every simulation run of the sign-off should stay under a third of its
+time-out on one core, so that a slower machine still passes. The table
+below gives the longest run of each bench in ``.ci/run`` on a clean clone
+of commit 4d874f7 on 2026-12-24, with nothing else running, from
 ``scripts/run_times.py``, which reads the run folders' file times, and for
 the model bench from its own folders. The model bench is one command of
 four ngspice runs in series with a 45-minute time-out, and every other run
@@ -658,57 +659,61 @@ has the default of 30 minutes.
      - Runs
      - Longest run (s)
      - Where
-   * - trim
-     - 6
-     - 537
-     - ff_hot
-   * - model
-     - 3
-     - 527
-     - ff_hot
    * - startup
      - 6
-     - 520
-     - ff_hot, 85 C
+     - 625
+     - tt, 85 C
+   * - model
+     - 3
+     - 612
+     - tt
    * - convert
      - 3
-     - 470
-     - tt
+     - 539
+     - ff_hot
+   * - trim
+     - 6
+     - 493
+     - ss_cold
    * - untrimmed
      - 30
-     - 193
-     - tt, sample 8
+     - 189
+     - ff_hot, sample 8
    * - copy_ratio
      - 3
-     - 149
+     - 139
      - ss_cold
    * - supply
      - 3
-     - 131
+     - 132
      - tt
    * - vco_fi
      - 3
-     - 95
-     - ss_cold
-   * - core_loop
-     - 18
-     - 37
-     - ff_hot, 27 C
+     - 98
+     - ff_hot
    * - loop
      - 9
-     - 26
-     - tt, 27 C
+     - 29
+     - ss_cold, -20 C
+   * - core_loop
+     - 18
+     - 27
+     - tt, 85 C
    * - front_end_supply, follower_margin
      - 12
-     - 7
+     - 8
      - ss_cold, -20 C
 
-The trim runs include the three of the planted split fault. The flow took
-145 s and the logic bench 21 s. That CI run took 43.8 minutes and 250
-CPU-minutes on eight cores, with the pulling run of section 11 beside it at
-a lower priority. The longest run, 537 s, is 30 % of its time-out. The
-pulling run takes 46 minutes or more on one core, past that budget, so CI
-never makes it and its bench carries a 120-minute time-out of its own.
+The start-up run at tt and 85 C took 625 s, 35 % of its time-out, which
+misses the third. The same run took 520 s in the CI run of commit 8b9e14c
+the same day and 528 s on 2026-12-23, so it sits at the budget's edge, and
+the row stays in ``signoff/pending``. The model command took 612 s, 23 % of
+its own time-out. The trim runs include the three of the planted split
+fault. The flow took 126 s and the logic bench 23 s. The whole CI run took
+46.2 minutes and 266 CPU-minutes on eight cores, over the 45 minutes that
+CI is allowed, and this too is listed in ``signoff/pending``. The pulling
+run takes 46 minutes or more on one core, past the budget, so CI never
+makes it and its bench carries a 120-minute time-out of its own.
 
 11. Verification status
 =======================

@@ -359,6 +359,22 @@ current would have shown a dead ring as alive. The model now holds a ring
 still wherever its line gives no positive rate, and the model's tests
 expect 4095 from such a ring.
 
+3.4 Hold slack at the margin of the flow
+----------------------------------------
+
+With a hold margin of 0.1 ns the flow's repair left 0.096 ns of hold slack
+after routing, so the routed counter had less room than the flow had aimed
+for. The margin is now 0.2 ns (``flow/config.mk``), and the routed hold
+slack is 0.20 ns at the fast corner.
+
+3.5 Unknown test in Icarus
+--------------------------
+
+Icarus 13 returned 1 from ``$isunknown({code, done})`` with every bit
+known, so a reset test built on it counted outputs that were not unknown.
+``benches/logic/tb_reset.sv`` tests each output on its own, with a comment
+that says why.
+
 4. Benches
 ==========
 
@@ -536,6 +552,23 @@ two rings' currents by more than a line over the fit range can follow.
    the shape of f(I) between the fit points.
 
 The kept fix is described in note 2.20.
+
+4.16 Supply span at ss and 1.98 V
+---------------------------------
+
+After the stage change of note 2.20 the reference runs at 2.9 MHz at ss,
+1.98 V and 27 C, so the supply bench's 5.5 us after the first microsecond
+held 15 reference periods and gave no value at ss_cold (``signoff run
+signoff/picket_therm.toml``, 2026-12-24) and at two crossings. Its span is
+now 7.5 us, 18 periods at 2.9 MHz.
+
+4.17 Progress line at time zero
+-------------------------------
+
+The first ``make convert-transistors`` printed "window closes at 0.00 us",
+because the window output falls from unknown to 0 when the counter is
+reset, which Icarus takes as a falling edge. The bench wrapper now prints a
+close only after an open.
 
 5. Layout
 =========

@@ -207,8 +207,8 @@ through both schemes.
      - The drawn rings have no parallel runs between their nodes, a vss line
        between them and their own supply straps. The extracted netlist holds
        no capacitor between the ring nodes of the two rings. Over 400 us at
-       rates 0.2 % apart the ratio is 1.00208, the same in each third, with
-       4 slips (datasheet, section 11).
+       rates 0.2 % apart the ratio is 1.00211, the same in each third, with
+       3 slips (datasheet, section 11).
      - ``make pulling`` (extracted rings, 25.7 C)
    * - E4
      - code had no reset, so it was unknown in Icarus until the first capture.
