@@ -12,8 +12,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all rtl tables sizes test check convert convert-transistors model-parameters \
         model-sweep trim-search flow noise crossings pulling clean
 
-TEMP   ?= 27
-CORNER ?= tt
+# Not TEMP: make exports the variables set on its command line, and Icarus
+# reads TEMP from the environment as its temporary folder.
+TEMPERATURE ?= 27
+CORNER      ?= tt
+PACKAGES    := build/requirements.stamp
 
 all: rtl
 
@@ -41,10 +44,19 @@ sizes: tables
 	$(PYTHON) sizing/ring.py
 
 # ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: rtl
+test: rtl $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 check: tables test gds
@@ -57,8 +69,8 @@ check: tables test gds
 # Conversions
 # ---------------------------------------------------------------------------
 
-convert:
-	$(PYTHON) -m picket.model convert --temp $(TEMP) --corner $(CORNER)
+convert: $(PACKAGES)
+	$(PYTHON) -m picket.model convert --temp $(TEMPERATURE) --corner $(CORNER)
 
 convert-transistors: rtl gds
 	$(PYTHON) scripts/convert_transistors.py

@@ -11,24 +11,26 @@ picket-therm core loop bench
 .include ../cells/vco.sp
 .include ../cells/ictl_split.sp
 .include ../cells/picket_core.sp
+.include ../cells/bias.sp
+.include ../cells/level_buffer.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
-* supply, enable and the bias cell's two sinks
+* supply, enable and the bias cell
 vsupply vdd 0 {vdd}
 renable vdd en 10k
-iib1    ib1 0 2u
-iib2    ib2 0 2u
+xbias   vdd 0 en ib1 ib2 bias
 
 * core, with the kit's pnp units at e1 and e2
 xcore vdd 0 en ib1 ib2 e1 e2 ptat_amp ptat_gate ctat_amp ctat_gate ring_t ring_r
 + ictl_t ictl_r ictl_t ictl_r picket_core
 xpnp  e1 e2 0 pnp_pair
 
-* level buffer inputs as ring loads
-xlp_t vdd ring_t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln_t 0   ring_t 0   0   sky130_fd_pr__nfet_01v8     w=1.5  l=0.5 ad=0.435  as=0.435  pd=3.58 ps=3.58
-xlp_r vdd ring_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln_r 0   ring_r 0   0   sky130_fd_pr__nfet_01v8     w=1.5  l=0.5 ad=0.435  as=0.435  pd=3.58 ps=3.58
+* level buffers and the counter's input gates as ring loads
+xbuf_t  vdd 0 ring_t fout_t level_buffer
+xbuf_r  vdd 0 ring_r fout_r level_buffer
+xload_t fout_t 0 0 vdd vdd sense_t sky130_fd_sc_hd__buf_2
+xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 
 * probes, each a short until one of its sources is given an AC value
 vprobe_ptat ptat_gate ptat_amp dc 0 ac 0

@@ -434,7 +434,7 @@ tt,ss_cold,ff_hot`` with the longer span. Rows that miss stay open in
 The analog power is 98.4 uW at ss_cold and 204.5 uW at ff_hot in the same
 conversion bench. The logic, the model and the flow rows do not depend on
 the sensor's corner and run once. Both planted faults of this
-configuration were caught in the same run (section 11).
+configuration were caught in the same run (section 11). The split diode fault has since moved to LVS of the drawn core, which finds it in seconds, and its catch there has not yet been run.
 
 The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
 bench of the same run.
@@ -749,7 +749,7 @@ each is caught in the sign-off runs of 2026-12-24:
    * - split_unit_dummy
      - one unit of the split diode drawn as a dummy, so the reference ring
        takes 10/18 of I_R and the model sees a K_R about 11 % higher
-     - error after trim (``picket_therm.toml``)
+     - LVS (``picket_core.toml``)
    * - trim_unsigned
      - trim added to the count without sign extension
      - logic bench (``picket_therm.toml``)

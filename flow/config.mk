@@ -9,8 +9,8 @@ export DESIGN_NAME = picket_counter
 export PLATFORM    = sky130hd
 
 # The stock Yosys reader takes the RTL as it is (always_ff, logic, int
-# parameters, size casts); a Yosys equivalence check against read_slang
-# passed. WINDOW_LOG2 keeps its default of 12, the product build.
+# parameters, size casts). WINDOW_LOG2 keeps its default of 12, the
+# product build.
 export VERILOG_FILES = $(PICKET_ROOT)/rtl/picket_counter.sv
 export SDC_FILE      = $(PICKET_ROOT)/flow/picket_counter.sdc
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 from devices import box, label, rect, via, wire  # noqa: E402
+import rings  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Routing grid (um)
@@ -457,16 +457,6 @@ RING_GAP    = 10.0
 RING_HEIGHT = 488.0
 
 
-def load_rings():
-    path = Path(__file__).resolve().parent / "rings.py"
-    if not path.exists():
-        return None
-    spec = importlib.util.spec_from_file_location("rings", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def picket_core(cell):
     exits = Floor(front_end(), CORE_PORTS, RING_EXITS).draw(cell)
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -474,35 +464,19 @@ def picket_core(cell):
     for net, (x, y) in exits.items():
         rect(cell, "m3", x - TRUNK_WIDTH / 2, y - 1.0, x + TRUNK_WIDTH / 2, region[1])
     exits = {net: (x, region[1]) for net, (x, _) in exits.items()}
-    rings = load_rings()
-    if rings is not None:
-        rings.draw_rings(cell, region, exits)
+    rings.draw_rings(cell, region, exits)
     (x0, y0), (x1, y1) = cell.bounding_box()
     rect(cell, "boundary", x0, y0, x1, max(y1, region[3]))
-
-
-def part(build, ports):
-    def draw(cell):
-        Floor(build(), ports).draw(cell)
-    return draw
-
-
-PARTS = {
-    "picket_core": picket_core,
-    "opamp":       part(lambda: opamp("", {}), ["vdd", "vss", "en", "ib", "inp", "inn", "out"]),
-    "front_end":   part(front_end, FRONT_PORTS),
-}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
-    parser.add_argument("--part", default="picket_core", choices=sorted(PARTS))
     arguments = parser.parse_args()
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    top = gdstk.Cell(arguments.part)
-    PARTS[arguments.part](top)
+    top = gdstk.Cell("picket_core")
+    picket_core(top)
     library.add(top, *top.dependencies(True))
     Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(arguments.gds)

@@ -36,6 +36,7 @@ def flow_files(work):
         "run": work / "run.txt",
         "drc": work / "reports" / DESIGN / "5_route_drc.rpt",
         "route_log": work / "logs" / DESIGN / "5_2_route.log",
+        "antenna": work / "reports" / DESIGN / "drt_antennas.log",
         "corners": work / "reports" / DESIGN / "6_corners.rpt",
         "metrics": work / "logs" / DESIGN / "6_report.json",
         "power": work / "reports" / DESIGN / "6_power_tt.rpt",
@@ -93,6 +94,75 @@ def drc_violations(report, route_log):
     if final != entries:
         raise FlowError(f"the route log counts {final} violations, the DRC report {entries}")
     return final
+
+
+def antenna_violations(report, route_log):
+    """Nets that still break an antenna rule after the last repair, agreeing with the log.
+
+    The final check_antennas writes a 'Net:' block for each violating net,
+    with a 'Required ratio' line marked (VIOLATED) for each broken rule, and
+    leaves the file empty when every net passes. Its ANT-0002 and ANT-0001
+    lines, the last in the log and after the router's last pass, count the
+    nets and the pins.
+    """
+    broken = {}
+    net = pin = layer = None
+    pending_ratio = False
+    for line in report.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        if pending_ratio:
+            match = re.fullmatch(rf"Required ratio:\s+({NUMBER}) \((?:Gate|Side|Cumulative|Cumulative side) area\)"
+                                 r"( \(VIOLATED\))?", line)
+            if match is None:
+                raise FlowError(f"the antenna report lacks a required ratio before {line!r}")
+            number(match.group(1), f"a required ratio of net {net}")
+            if match.group(2):
+                broken[net].add(pin)
+            pending_ratio = False
+            continue
+        if match := re.fullmatch(r"Net: (\S+)", line):
+            net, pin, layer = match.group(1), None, None
+            if net in broken:
+                raise FlowError(f"the antenna report lists net {net} twice")
+            broken[net] = set()
+        elif match := re.fullmatch(r"Pin:\s+(\S+/\S+) \(\S+\)", line):
+            if net is None:
+                raise FlowError("the antenna report names a pin before any net")
+            pin, layer = match.group(1), None
+        elif match := re.fullmatch(r"Layer: (\S+)", line):
+            if pin is None:
+                raise FlowError(f"the antenna report names a layer outside a pin of net {net}")
+            layer = match.group(1)
+        elif match := re.fullmatch(rf"(?:Partial|Cumulative) area ratio:\s+({NUMBER})", line):
+            if layer is None:
+                raise FlowError(f"the antenna report gives a ratio outside a layer of net {net}")
+            number(match.group(1), f"an area ratio of net {net}")
+            pending_ratio = True
+        else:
+            raise FlowError(f"garbled line in the antenna report: {line!r}")
+    if pending_ratio:
+        raise FlowError("the antenna report ends before a required ratio")
+    for name, pins in broken.items():
+        if not pins:
+            raise FlowError(f"the antenna report lists net {name} with no broken rule")
+
+    routed = [match.end() for match in re.finditer(r"\[INFO DRT-\d+\] Complete detail routing", route_log)]
+    nets = list(re.finditer(r"\[INFO ANT-0002\] Found (\d+) net violations\.", route_log))
+    pins = list(re.finditer(r"\[INFO ANT-0001\] Found (\d+) pin violations\.", route_log))
+    if not routed:
+        raise FlowError("the detailed route log does not show the routing completed")
+    if not nets or not pins:
+        raise FlowError("the detailed route log gives no antenna check")
+    if not routed[-1] < nets[-1].start() < pins[-1].start():
+        raise FlowError("the detailed route log gives no antenna check after the router's last pass")
+    net_count, pin_count = int(nets[-1].group(1)), int(pins[-1].group(1))
+    reported_pins = sum(len(broken_pins) for broken_pins in broken.values())
+    if (net_count, pin_count) != (len(broken), reported_pins):
+        raise FlowError(f"the route log counts {net_count} antenna nets and {pin_count} pins, "
+                        f"the antenna report {len(broken)} and {reported_pins}")
+    return net_count
 
 
 def corner_slacks(text, corners=CORNERS):
@@ -189,14 +259,18 @@ def figures(work):
     gds = files["gds"]
     if not gds.is_file() or gds.stat().st_size == 0:
         raise FlowError(f"{gds} is missing or empty")
-    violations = drc_violations(read_text(files["drc"]), read_text(files["route_log"]))
+    route_log = read_text(files["route_log"])
+    routing = drc_violations(read_text(files["drc"]), route_log)
+    antennas = antenna_violations(read_text(files["antenna"]), route_log)
     slacks = corner_slacks(read_text(files["corners"]))
     setup, setup_corner = worst(slacks, "max")
     hold, hold_corner = worst(slacks, "min")
     check_against_metrics(setup, hold, read_text(files["metrics"]))
     power = logic_power_uw(read_text(files["power"]))
     return {
-        "violations": violations,
+        "violations": routing + antennas,
+        "routing_violations": routing,
+        "antenna_violations": antennas,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "logic_power_uw": power,
@@ -218,8 +292,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"logic_power_uw = {found['logic_power_uw']:.4g}")
-    print(f"flow: worst setup at {found['setup_corner']}, worst hold at {found['hold_corner']}",
-          file=sys.stderr)
+    print(f"flow: {found['routing_violations']} routing and {found['antenna_violations']} antenna violations, "
+          f"worst setup at {found['setup_corner']}, worst hold at {found['hold_corner']}", file=sys.stderr)
     return 0
 
 

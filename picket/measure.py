@@ -2,6 +2,7 @@
 # measure.py   edge, frequency, ratio and settling measurements
 # ---------------------------------------------------------------------------
 
+import io
 import math
 from pathlib import Path
 
@@ -39,8 +40,14 @@ def read_wrdata(path, columns):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
+
+    # wrdata ends every line with a newline. A run stopped while writing can
+    # leave a last number cut short that still parses, so reject the file.
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path} is not a numeric table: its last line is cut off")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        table = np.loadtxt(io.StringIO(text), ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is not a numeric table: {error}") from None
     if table.shape[0] < 2 or table.shape[1] != 2 * columns:

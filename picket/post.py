@@ -102,14 +102,26 @@ def untrimmed(folder):
     print_figure("trimmed_error_c", abs(measure.worst(after)))
 
 
+def reference_rate(path):
+    """Rate of the reference ring after the start-up periods, in Hz."""
+    _, reference = measure.read_wrdata(path, 2)
+    start = reference[0][0] + SKIP_S
+    return measure.frequency(*reference, span_threshold(reference, start, reference[0][-1]), start=start)
+
+
 def supply(folder):
     curve = reading.fixed_curve()
-    readings = []
+    readings, rates = [], []
     for volts in SUPPLIES:
-        mu = mu_from_file(folder / f"mu_{volts}.txt")
+        path = folder / f"mu_{volts}.txt"
+        mu = mu_from_file(path)
+        rates.append(reference_rate(path))
         print_figure(f"mu_{volts.replace('.', 'v')}", mu)
+        print_figure(f"f_r_mhz_{volts.replace('.', 'v')}", rates[-1] * 1e-6)
         readings.append(curve.temperature(reading.code_from_mu(mu)))
     print_figure("shift_c", abs(readings[1] - readings[0]))
+    print_figure("f_r_low_mhz", min(rates) * 1e-6)
+    print_figure("f_r_high_mhz", max(rates) * 1e-6)
 
 
 def pulling(folder):

@@ -18,6 +18,7 @@ CLEAN = {
     "run": "run.txt",
     "drc": "route_drc_clean.rpt",
     "route_log": "route_clean.log",
+    "antenna": "antenna_clean.log",
     "corners": "corners.rpt",
     "power": "power_tt.rpt",
 }
@@ -71,6 +72,31 @@ def test_two_router_violations_are_counted(tmp_path, capsys):
     assert lines[0] == "violations = 2"
 
 
+def test_two_antenna_nets_are_counted(tmp_path, capsys):
+    make_run(tmp_path, antenna="antenna_two.log", route_log="route_antenna_two.log")
+    status, lines = run_main(tmp_path, capsys)
+    assert status == 0
+    assert lines[0] == "violations = 2"
+
+
+def test_router_and_antenna_violations_add_up(tmp_path, capsys):
+    route_log = (CASES / "route_two.log").read_text().replace("Found 0 net", "Found 2 net")
+    route_log = route_log.replace("Found 0 pin", "Found 2 pin")
+    files = make_run(tmp_path, drc="route_drc_two.rpt", antenna="antenna_two.log")
+    files["route_log"].write_text(route_log)
+    os.utime(files["run"], (files["route_log"].stat().st_mtime + 1,) * 2)
+    status, lines = run_main(tmp_path, capsys)
+    assert status == 0
+    assert lines[0] == "violations = 4"
+
+
+def test_antenna_reader_counts_nets_not_pins():
+    report = (CASES / "antenna_two.log").read_text()
+    route_log = (CASES / "route_antenna_two.log").read_text()
+    assert flow.antenna_violations(report, route_log) == 2
+    assert flow.antenna_violations("", (CASES / "route_clean.log").read_text()) == 0
+
+
 def test_power_is_the_total_row_in_microwatts():
     text = (CASES / "power_tt.rpt").read_text()
     assert flow.logic_power_uw(text) == pytest.approx(50.28354)
@@ -99,7 +125,7 @@ def test_worst_picks_the_lower_slack_in_either_order(order):
 # Missing or garbled reports
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("key", ["run", "drc", "route_log", "corners", "metrics", "power", "gds"])
+@pytest.mark.parametrize("key", ["run", "drc", "route_log", "antenna", "corners", "metrics", "power", "gds"])
 def test_missing_file_fails_without_figures(tmp_path, capsys, key):
     make_run(tmp_path)[key].unlink()
     status, lines = run_main(tmp_path, capsys)
@@ -121,6 +147,13 @@ def test_report_newer_than_the_run_fails_without_figures(tmp_path, capsys):
     {"route_log": "route_unfinished.log"},
     {"route_log": "route_two.log"},
     {"drc": "route_drc_two.rpt"},
+    {"antenna": "antenna_two.log"},
+    {"route_log": "route_antenna_two.log"},
+    {"route_log": "route_no_antenna.log"},
+    {"route_log": "route_antenna_early.log"},
+    {"antenna": "antenna_garbled.log", "route_log": "route_antenna_two.log"},
+    {"antenna": "antenna_no_rule.log", "route_log": "route_antenna_two.log"},
+    {"antenna": "antenna_not_a_number.log", "route_log": "route_antenna_two.log"},
     {"corners": "corners_garbled.rpt"},
     {"corners": "corners_one.rpt"},
     {"power": "power_garbled.rpt"},
@@ -131,6 +164,18 @@ def test_garbled_report_fails_without_figures(tmp_path, capsys, cases):
     status, lines = run_main(tmp_path, capsys)
     assert status == 1
     assert lines == []
+
+
+@pytest.mark.parametrize("name, nets, pins", [
+    ("antenna_garbled.log", 1, 1),
+    ("antenna_no_rule.log", 1, 0),
+    ("antenna_not_a_number.log", 1, 1),
+])
+def test_garbled_antenna_report_fails_even_with_matching_counts(name, nets, pins):
+    route_log = (CASES / "route_clean.log").read_text()
+    route_log = route_log.replace("Found 0 net", f"Found {nets} net").replace("Found 0 pin", f"Found {pins} pin")
+    with pytest.raises(flow.FlowError, match="antenna report"):
+        flow.antenna_violations((CASES / name).read_text(), route_log)
 
 
 @pytest.mark.parametrize("metrics", [

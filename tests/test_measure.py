@@ -134,6 +134,23 @@ def test_wrdata_garbled_fails(tmp_path):
         measure.read_wrdata(path, 2)
 
 
+@pytest.mark.parametrize("keep", ["whole fields", "half a number"])
+def test_wrdata_cut_off_last_line_fails(tmp_path, keep):
+    path = tmp_path / "run.txt"
+    time = np.linspace(0, 1e-6, 11)
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]), fmt="% .10e")
+    text = path.read_text()
+    last = text.splitlines()[-1]
+    if keep == "whole fields":
+        cut = last[:last.rindex(" ")]
+    else:
+        cut = last[:len(last) - 8]
+        assert cut.split()[-1].count("e") == 0 and len(cut.split()) == 4
+    path.write_text(text[:len(text) - len(last) - 1] + cut)
+    with pytest.raises(MeasureError, match="cut off"):
+        measure.read_wrdata(path, 2)
+
+
 def test_wrdata_wrong_columns_fails(tmp_path):
     path = tmp_path / "run.txt"
     np.savetxt(path, np.ones((5, 3)))

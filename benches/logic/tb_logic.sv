@@ -262,6 +262,7 @@ module tb_logic;
         // dead rings
         convert_held("fout_t held low", 1'b1, 1'b0);
         convert_held("fout_t held high", 1'b1, 1'b1);
+        convert_held("fout_r held low", 1'b0, 1'b0);
         convert_held("fout_r held high", 1'b0, 1'b1);
 
         $display("failures = %0d", failures);

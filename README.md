@@ -46,18 +46,23 @@ The sensor rows below run on the extracted core, with the pnp pair, the bias and
 
 ![error after trim](doc/trim_error.png)
 
+## Set-up
+
+On a design machine with the tools listed under Tools, two commands are enough. `make convert` runs one conversion on the model, and `make test` passes the Python tests in about two minutes. Each installs the packages of `requirements.txt` with pip first, once, and records the install in `build/requirements.stamp`. CI runs `make check`, the whole sign-off, through `.ci/run`.
+
 ## Use
 
-The first command runs one 4096-cycle conversion of the counter on the VCO model, in about a second, at the temperature and corner given (27 C and tt by default). It prints the code, the reading, and the trim that a one-point trim at 27 C would set.
+The first command runs one 4096-cycle conversion of the counter on the VCO model, in about a second, at the temperature and corner given (27 C and tt by default). It prints the code, the reading, and the trim that a one-point trim at 27 C would set. `tests/test_readme.py` runs it as written here.
 
-```
-make convert TEMP=60 CORNER=ss_cold
+```sh
+make convert TEMPERATURE=60 CORNER=ss_cold
 ```
 
 | command | what it does |
 |---|---|
-| `make convert` | one conversion on the model (`TEMP`, `CORNER` = tt, ss_cold or ff_hot) |
-| `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/`; this is the test command that CI runs |
+| `make convert` | one conversion on the model (`TEMPERATURE` in C, `CORNER` = tt, ss_cold or ff_hot) |
+| `make test` | the Python tests alone, in about two minutes |
+| `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/`; this is the command that CI runs |
 | `make convert-transistors` | one conversion of the whole circuit on the extracted core at tt with a 128-cycle window, printing the window's progress as it goes (7 minutes on one core of a busy machine on 2026-12-24) |
 | `make model-sweep`, `make trim-search` | the model at 1 C steps from -20 to 85 C at each corner, and every trim code at 27 C, written to `doc/` |
 | `make model-parameters` | the model bench at the three corners, copied to `model/parameters/` |
