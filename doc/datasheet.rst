@@ -710,8 +710,8 @@ the same day and 528 s on 2026-12-23, so it sits at the budget's edge, and
 the row stays in ``signoff/pending``. The model command took 612 s, 23 % of
 its own time-out. The trim runs include the three of the planted split
 fault. The flow took 126 s and the logic bench 23 s. The whole CI run took
-46.2 minutes and 266 CPU-minutes on eight cores, over the 45 minutes that
-CI is allowed, and this too is listed in ``signoff/pending``. The pulling
+46.2 minutes and 266 CPU-minutes on eight cores, over the 30 minutes that the
+specification aims at, and this too is listed in ``signoff/pending``. The pulling
 run takes 46 minutes or more on one core, past the budget, so CI never
 makes it and its bench carries a 120-minute time-out of its own.
 

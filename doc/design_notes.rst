@@ -570,6 +570,41 @@ because the window output falls from unknown to 0 when the counter is
 reset, which Icarus takes as a falling edge. The bench wrapper now prints a
 close only after an open.
 
+4.18 Conversion with the product sequence past its budget
+---------------------------------------------------------
+
+The conversion bench was rebuilt with the product's clock (a 10 MHz pulse
+with 1 ns edges through 50 Ohm into a kit buffer), one en for the analog top
+and the counter, and the product's SETTLE of 512 clock cycles, about 90 us
+in all. At tt it hit the 30-minute time-out on a loaded machine, and a probe
+of its first 4 us with steps allowed up to 20 ns still averaged about 2 ns a
+step, because the edges of the clock buffer and the level buffers set the
+step. That is about 900 s for the whole sequence, twice a quarter of the
+time-out. One run at tt with 1 ns steps and reltol 1e-4 (4201 s) gave code
+64, a code error of 0.417 LSB against mu taken before the window opened, and
+139.6 uW. The bench keeps the former sequence until the corners can take a
+shorter settle with the product sequence at tt.
+
+4.19 Integration error of the 2 ns step
+---------------------------------------
+
+At ss_cold and -20 C, 6.5 us of the trim deck gave mu 2.4e-4 above a run at
+0.5 ns and reltol 1e-5, about 0.15 C of reading. The error follows the step,
+not reltol: 2 ns at reltol 1e-4 or 5e-4 still gave 1.7e-4, 3 ns gave 3.5e-4
+and 1 ns at reltol 1e-4 gave 4.4e-5 at about 1.6 times the cost. KLU gave the
+same mu within 8e-6 at about 1.4 times the speed. Neither change is in the
+decks yet, and no accuracy figure carries the 0.15 C.
+
+4.20 Start-up record to twice the settling time
+-----------------------------------------------
+
+The start-up record ends 46 us after en rises, against a settling time of up
+to 39.2 us, so the median of its last eight periods can hide a slow tail. A
+deck with a 20 us supply ramp and 80 us after en took 780 s with 10 ns steps
+and 1010 s with 4 ns steps at tt and 85 C on a loaded machine, so the deck
+and the rule that fails a record shorter than twice the settling time wait
+for the run-time work.
+
 5. Layout
 =========
 

@@ -16,7 +16,9 @@ column follow the review. R1 to R3 are the cases of a second review of the
 plan, which read the plan and the specification without simulation. W1 to W3
 were found by simulation while the blocks were designed. E0 to E4 come from a
 review of the equal-rate reference, which read the landed ring's f(I) curves
-through both schemes.
+through both schemes. L1 to L17 come from a review of the landed project,
+which read its netlists, benches, documents and runs on a clean clone.
+Those not yet repaired are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +218,46 @@ through both schemes.
      - code and done clear while en is low, and code reads 0 then.
      - Counter testbench (``tests/test_counter.py``); ``reset`` test in
        Icarus
+   * - L1
+     - The README's example failed, because make exports TEMP and Icarus
+       reads it as its temporary folder.
+     - moderate
+     - The variable is TEMPERATURE.
+     - ``tests/test_readme.py`` runs the README's first command as written
+   * - L2
+     - The README had no set-up step, and numpy 1.24 lacks np.trapezoid.
+     - minor
+     - ``make convert`` and ``make test`` install requirements.txt first,
+       which asks for numpy 2.0.
+     - ``make test``
+   * - L5
+     - The core's loop bench fed ideal bias currents and loaded the rings with
+       bare gates.
+     - moderate
+     - The bench holds the bias cell, the level buffers and their buf_2
+       loads.
+     - ``core_phase_margin`` row
+   * - L6
+     - The split diode fault cost three trim reruns, and no circuit fault moves
+       a figure of the model.
+     - moderate
+     - The split diode fault is aimed at LVS of the drawn core. The circuit
+       fault is not built yet.
+     - ``split_unit_dummy`` in ``picket_core.toml``
+   * - L9
+     - A patch backup was committed, and the layout drew a core with no rings
+       when rings.py was missing.
+     - minor
+     - The backup is deleted, and rings.py is imported plainly.
+     - ``make gds``
+   * - L12
+     - The flow claimed an equivalence check that has no command, and the
+       logic bench never held fout_r low.
+     - minor
+     - The claim is dropped, and the bench holds fout_r low.
+     - ``logic_bench`` row
+   * - L16
+     - Antenna violations left after repair were not counted.
+     - moderate
+     - flow.violations adds the nets of the final antenna check.
+     - ``route_violations`` row; ``tests/test_flow.py``

@@ -102,20 +102,15 @@ def untrimmed(folder):
     print_figure("trimmed_error_c", abs(measure.worst(after)))
 
 
-def reference_rate(path):
-    """Rate of the reference ring after the start-up periods, in Hz."""
-    _, reference = measure.read_wrdata(path, 2)
-    start = reference[0][0] + SKIP_S
-    return measure.frequency(*reference, span_threshold(reference, start, reference[0][-1]), start=start)
-
-
 def supply(folder):
+    """Reading shift between the supply ends, and the reference rate at each."""
     curve = reading.fixed_curve()
     readings, rates = [], []
     for volts in SUPPLIES:
-        path = folder / f"mu_{volts}.txt"
-        mu = mu_from_file(path)
-        rates.append(reference_rate(path))
+        ring_t, ring_r = measure.read_wrdata(folder / f"mu_{volts}.txt", 2)
+        start = ring_r[0][0] + SKIP_S
+        mu = mu_from_rings(ring_t, ring_r, start)
+        rates.append(measure.frequency(*ring_r, span_threshold(ring_r, start, ring_r[0][-1]), start=start))
         print_figure(f"mu_{volts.replace('.', 'v')}", mu)
         print_figure(f"f_r_mhz_{volts.replace('.', 'v')}", rates[-1] * 1e-6)
         readings.append(curve.temperature(reading.code_from_mu(mu)))

@@ -86,6 +86,21 @@ def test_supply_shift_in_both_orders(tmp_path, capsys):
     assert figures(capsys)["shift_c"] == pytest.approx(1.0, abs=0.02)
 
 
+def test_supply_reference_rates_in_both_orders(tmp_path, capsys):
+    write_pair(tmp_path / "mu_1.62.txt", 0.5, reference_period=250e-9)
+    write_pair(tmp_path / "mu_1.98.txt", 0.5, reference_period=400e-9)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["f_r_mhz_1v62"] == pytest.approx(4.0, rel=1e-3)
+    assert (found["f_r_low_mhz"], found["f_r_high_mhz"]) == pytest.approx((2.5, 4.0), rel=1e-3)
+    write_pair(tmp_path / "mu_1.62.txt", 0.5, reference_period=400e-9)
+    write_pair(tmp_path / "mu_1.98.txt", 0.5, reference_period=250e-9)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["f_r_mhz_1v98"] == pytest.approx(4.0, rel=1e-3)
+    assert (found["f_r_low_mhz"], found["f_r_high_mhz"]) == pytest.approx((2.5, 4.0), rel=1e-3)
+
+
 def test_missing_temperature_fails(tmp_path, capsys):
     for temperature in post.UNTRIMMED_TEMPERATURES[:-1]:
         write_pair(tmp_path / f"mu_{temperature:g}.txt", 0.5)
