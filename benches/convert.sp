@@ -9,7 +9,7 @@ picket-therm whole-circuit conversion
 
 * The code is compared with mu to a fraction of a count, which the default
 * integration meets, so this long run takes it in place of Gear.
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 
 * ---------------------------------------------------------------------------
 * Supplies

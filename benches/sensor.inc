@@ -5,6 +5,10 @@
 .include cells.inc
 .param vdd=1.8
 
+* KLU gives the same mu within 1e-5 at about 1.4 times the speed (ss_cold,
+* -20 C, design note 4.19).
+.option klu
+
 * supply and enable
 vsupply vdd 0 {vdd}
 renable vdd en 10k

@@ -590,10 +590,11 @@ shorter settle with the product sequence at tt.
 
 At ss_cold and -20 C, 6.5 us of the trim deck gave mu 2.4e-4 above a run at
 0.5 ns and reltol 1e-5, about 0.15 C of reading. The error follows the step,
-not reltol: 2 ns at reltol 1e-4 or 5e-4 still gave 1.7e-4, 3 ns gave 3.5e-4
+not reltol: 2 ns at reltol 1e-4 or 5e-4 still gave 1.7e-4, 3 ns with trtol 1 gave 3.5e-4
 and 1 ns at reltol 1e-4 gave 4.4e-5 at about 1.6 times the cost. KLU gave the
-same mu within 8e-6 at about 1.4 times the speed. Neither change is in the
-decks yet, and no accuracy figure carries the 0.15 C.
+same mu within 8e-6 at about 1.4 times the speed, so the sensor, conversion
+and model decks use KLU. The step stays at 2 ns, and no accuracy figure
+carries the 0.15 C yet.
 
 4.20 Start-up record to twice the settling time
 -----------------------------------------------

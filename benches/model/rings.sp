@@ -7,7 +7,7 @@ picket-therm model bench, rings on bench currents
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 
 * supply and enable
 vsupply vdd 0 {vdd}
