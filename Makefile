@@ -28,7 +28,7 @@ rtl: build/rtl/picket_counter_w7.vvp
 
 build/rtl/picket_counter_w7.vvp: rtl/picket_counter.sv tests/rtl/picket_counter_probe.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -P picket_counter_probe.WINDOW_LOG2=7 -P picket_counter_probe.SETTLE=16 -s picket_counter_probe -o $@ $^
+	$(IVERILOG) -g2012 -P picket_counter_probe.WINDOW_LOG2=7 -P picket_counter_probe.SETTLE_QUICK=16 -s picket_counter_probe -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Sizing tables

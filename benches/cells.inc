@@ -17,9 +17,3 @@
 .include ../cells/picket_core.sp
 .include ../cells/level_buffer.sp
 .include ../cells/picket_analog.sp
-
-* Gear at reltol 1e-3 with a 2 ns step keeps mu within 3.2e-4 of a run at
-* 1 ns and reltol 1e-4 on the extracted core (ss_cold, -20 and 85 C), about
-* 0.2 C, at half its cost. Steps of 3 and 4 ns raised that to 7.8e-4 and
-* 1.35e-3.
-.option method=gear reltol=1e-3

@@ -182,13 +182,13 @@ at tt on the extracted core (``signoff sim signoff/picket_therm.toml trim
      - Value
      - Meaning
    * - C0
-     - 2060.39
+     - 2060.36
      - code at 27 C
    * - S
-     - 6.6649 codes/C
+     - 6.6860 codes/C
      - slope at 27 C, so one code is 0.150 C
    * - Q
-     - -7.65e-6 C/code^2
+     - -8.02e-6 C/code^2
      - curvature
 
 Each part is trimmed once, at one known temperature:
@@ -198,7 +198,7 @@ Each part is trimmed once, at one known temperature:
 2. Hold en low for at least two clock cycles, raise it, and wait for done.
    Read code.
 3. Compute trim = C0 - code, rounded to the nearest integer and clamped to
-   -128 to 127. C0 is 2060.39.
+   -128 to 127. C0 is 2060.36.
 4. Drive trim[7:0] with that value in two's complement for every later
    conversion. The counter adds it to the halved count and clamps the sum
    to 0 to 4094.
@@ -215,7 +215,10 @@ ff_hot). The trim range of ±127 codes covers ±19 C of offset, against the
 7.8 C worst error before trim over mismatch. The error rows take the code as 4096 mu
 from the frequency benches and include the rounding of the trim. A
 product reading adds the quantisation of one code at the trim and one at
-the reading, about 0.3 C together.
+the reading, about 0.3 C together. The benches integrate with the
+trapezoidal rule at a 2 ns step, which left mu 4.6e-5 from a run at 0.5 ns
+and reltol 1e-5 at ss_cold and -20 C (design note 4.19), about 0.03 C, and
+the rows carry that error.
 
 6. Characteristics
 ==================
@@ -454,15 +457,25 @@ picket.model bench``, a command bench of ``signoff/picket_therm.toml``)
 takes every parameter from simulations of the extracted core at the corner
 it is given:
 
-* I_T and I_R at -20, 27 and 85 C, metered between the front end's sinks and
-  the ring inputs of the whole core, together with the transistors' own mu
-  from the ring edges of the same runs.
-* f0 and K of each ring at each of those temperatures, from a line over 0.5,
-  1 and 1.5 times the ring's 27 C current, with the front end held off and
-  the rings driven by the bench.
+* I_T and I_R at -20, 27, 55 and 85 C, metered between the front end's sinks
+  and the ring inputs of the whole core, together with the transistors' own
+  mu from the ring edges of the same runs. The core also runs at 5 and 70 C,
+  which no fit uses.
+* f0 and K of each ring at each of the four fitted temperatures, from a line
+  through two runs with the front end held off and the rings driven by the
+  bench: one at the core's own currents at that temperature, and one at the
+  currents of the next fitted temperature, so that each line spans the
+  currents that the rings run at.
 
-It then runs one 4096-cycle conversion on the model at each temperature and
-compares the model's reading with the reading of the transistors' mu. The
+Between the fitted temperatures each ring's rate at the 27 C current, its K
+and both currents follow the Lagrange polynomial through the four rows,
+which ``picket/model.py`` writes out with its equations. Every run stops on a
+count of 16 periods of the slower ring, timed by a pilot over its first
+edges, and three runs go at once.
+
+It then runs one 4096-cycle conversion on the model at each of the six
+temperatures and compares the model's reading with the reading of the
+transistors' mu, fitted and unfitted temperatures alike. The
 parameters of each corner are kept in ``model/parameters/`` (copied from the
 bench by ``make model-parameters``) for the logic bench and the make targets.
 The plot below shows the extracted rings' f(I) at tt with their lines, from
@@ -512,11 +525,11 @@ between -20 and 85 C, so the quantisation stretch row misses.
 
 The runs below are too long for CI and run on the model. ``make
 model-sweep`` converts at 1 C steps from -20 to 85 C at each corner with a
-27 C trim taken on the same model (2026-12-24, ``doc/model_sweep.csv``).
-The parameters between the characterised temperatures lie on a parabola
-through the three. The worst errors after trim are -0.20 C at tt (63 C),
--1.74 C at ss_cold (82 C) and -0.77 C at ff_hot (-20 C), product
-quantisation included.
+27 C trim taken on the same model (2026-12-24, ``doc/model_sweep.csv``, on
+the parameters of the model bench runs of that day). The parameters between
+the characterised temperatures follow the interpolation above. The worst
+errors after trim are -0.25 C at tt (67 C), -2.38 C at ss_cold (84 C) and
++1.10 C at ff_hot (70 C), product quantisation included.
 
 .. image:: model_error.png
 
@@ -731,8 +744,8 @@ sky130_fd_sc_hd with slow and fast corners and a 5 % derate. The f(I) rows
 run the schematic ring, which carries none of the drawn wiring, and the
 front-end rows run their blocks' schematics.
 
-Four faults are planted, each a patch applied to a copy of the project, and
-each is caught in the sign-off runs of 2026-12-24:
+Five faults are planted, each a patch applied to a copy of the project, and
+each is caught in the sign-off run of section 6:
 
 .. list-table::
    :header-rows: 1
@@ -743,6 +756,11 @@ each is caught in the sign-off runs of 2026-12-24:
    * - miller_quarter
      - the Miller capacitors of the op-amps at a quarter of their value
      - core phase margin (``picket_core.toml``)
+   * - stage_cap_large
+     - the stage capacitor of both rings at 4 x 4 um in place of 2 x 2 um,
+       in schematic and layout alike, which leaves mu nearly unchanged but
+       lowers K of both rings in the model
+     - reference rate of the drawn core (``picket_core.toml``)
    * - cap_via_missing
      - the via stacks to the capacitors left out of the layout
      - LVS (``picket_core.toml``)

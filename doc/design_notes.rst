@@ -579,32 +579,83 @@ and the counter, and the product's SETTLE of 512 clock cycles, about 90 us
 in all. At tt it hit the 30-minute time-out on a loaded machine, and a probe
 of its first 4 us with steps allowed up to 20 ns still averaged about 2 ns a
 step, because the edges of the clock buffer and the level buffers set the
-step. That is about 900 s for the whole sequence, twice a quarter of the
-time-out. One run at tt with 1 ns steps and reltol 1e-4 (4201 s) gave code
-64, a code error of 0.417 LSB against mu taken before the window opened, and
-139.6 uW. The bench keeps the former sequence until the corners can take a
-shorter settle with the product sequence at tt.
+step. One run at tt with 1 ns steps and reltol 1e-4 (4201 s) gave code 64, a
+code error of 0.417 LSB against mu taken before the window opened, and
+139.6 uW.
+
+A second attempt kept the real clock at every corner and took mu from 18
+reference periods after done. The clock's edges cut the mean step to 1.1 to
+1.5 ns, so the corner runs took 1257 s (ss_cold) and 1360 s (ff_hot) on a
+loaded machine, and the product sequence at tt reached the opening of its
+window at 52 us after about 20 minutes, so it needs about 40 minutes in all.
+Setting xtrtol to 7 saved 12 % but sent time backwards in the Icarus shim at
+the window's opening, which voids the run. The sign-off therefore runs the
+real clock with the analog top enabled from the operating point and a
+16-cycle settle at every corner, and ``make convert-transistors`` runs the
+product sequence at tt.
 
 4.19 Integration error of the 2 ns step
 ---------------------------------------
 
-At ss_cold and -20 C, 6.5 us of the trim deck gave mu 2.4e-4 above a run at
-0.5 ns and reltol 1e-5, about 0.15 C of reading. The error follows the step,
-not reltol: 2 ns at reltol 1e-4 or 5e-4 still gave 1.7e-4, 3 ns with trtol 1 gave 3.5e-4
-and 1 ns at reltol 1e-4 gave 4.4e-5 at about 1.6 times the cost. KLU gave the
-same mu within 8e-6 at about 1.4 times the speed, so the sensor, conversion
-and model decks use KLU. The step stays at 2 ns, and no accuracy figure
-carries the 0.15 C yet.
+At ss_cold and -20 C, 6.5 us of the trim deck with Gear and a 2 ns step gave
+mu 2.4e-4 above a run at 0.5 ns and reltol 1e-5, about 0.15 C of reading. The
+error followed the step, not reltol: 2 ns at reltol 1e-4 or 5e-4 still gave
+1.7e-4, and 1 ns at reltol 1e-4 gave 4.4e-5 at about 1.6 times the cost. Gear
+damps the rings' edges, and trapezoidal integration does not, so the same
+deck was run with trap: 4.6e-5 at 2 ns, 1.5e-4 at 3 ns and 2.6e-4 at 4 ns,
+with the 2 ns run no slower than Gear's. Loosening reltol to 3e-3 or 1e-2 left
+the Newton iterations at about five a step, so it saved nothing. KLU gave the
+same mu within 8e-6 at about 1.4 times the speed. The sensor decks now use
+trap with a 2 ns step and KLU, which leaves about 0.03 C of reading.
 
 4.20 Start-up record to twice the settling time
 -----------------------------------------------
 
-The start-up record ends 46 us after en rises, against a settling time of up
-to 39.2 us, so the median of its last eight periods can hide a slow tail. A
-deck with a 20 us supply ramp and 80 us after en took 780 s with 10 ns steps
-and 1010 s with 4 ns steps at tt and 85 C on a loaded machine, so the deck
-and the rule that fails a record shorter than twice the settling time wait
-for the run-time work.
+The start-up record ended 46 us after en rose, against a settling time of up
+to 39.2 us, so the median of its last eight periods could hide a slow tail.
+The post now fails a record shorter than twice the settling time it finds.
+One deck with a 20 us supply ramp, en dropped for 2 us after the ramp case
+had settled, and both cases recorded to twice their settling took 1019 to
+1474 s a run on a loaded machine, because the ramp case alone settles in
+34.8 us after a 20 us ramp at ss_cold and -20 C. Trap at a 10 ns step took
+about half as long but read 0.3 to 0.65 us low at ss_cold and left the last
+periods moving at ff_hot and 85 C, and averaging over 2 to 8 periods did not
+mend it. The two cases are now separate decks: the enable case starts from
+the running sensor's operating point, and the ramp case runs at -20 C alone,
+where it is slowest.
+
+4.21 Spans fixed in time
+------------------------
+
+The trim bench ran 6.5 us at every temperature, 18 reference periods at
+ss_cold. At ss with 1.98 V the reference runs at 2.9 MHz and the bench found
+only 15 whole periods, while at tt and ff_hot the same span held more periods
+than the figure needs. The sensor benches now stop on a count: an XSPICE
+divider counts the edges of fout_r after the first microsecond and stops the
+run on the 19th, which leaves 16 whole periods at any rate. At tt the trim
+bench now stops 5.8 us after the start (``signoff sim
+signoff/picket_therm.toml trim --corner tt``), and the supply bench needs no
+margin for the slowest crossing.
+
+4.22 Mismatch runs at sixteen periods
+------------------------------------
+
+The untrimmed bench's thirty runs took a third of CI's CPU time. On the
+extracted trim records of tt, ss_cold and ff_hot from the CI run of 9fdf1fe,
+mu from eight reference periods after the first microsecond stayed within
+1.1e-4 of mu from sixteen, about 0.07 C, against rows of 15 C and 3 C. The
+bench now counts eight periods, which takes its transient from about 5.8 to
+3.7 us at tt.
+
+4.23 Stage capacitor slip caught only when large
+------------------------------------------------
+
+A stage capacitor of 3 x 3 um in place of 2 x 2 um, in schematic and layout,
+slowed the reference of the drawn core from 3.37 to 2.83 MHz at ss_cold,
+still inside the 2.8 MHz floor of the frequency budget, so the rate row did
+not catch it. The planted fault uses 4 x 4 um, which gives 2.32 MHz at
+ss_cold and 2.61 MHz at tt (``signoff sim signoff/picket_core.toml core_rate
+--corner ss_cold,tt`` on a patched copy).
 
 5. Layout
 =========

@@ -9,16 +9,15 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who took part in neither
-the plan nor the design. The table below keeps every failing case that they
-showed, with its fix and the bench or run that covers it. Numbers in the first
-column follow the review. R1 to R3 are the cases of a second review of the
-plan, which read the plan and the specification without simulation. W1 to W3
-were found by simulation while the blocks were designed. E0 to E4 come from a
-review of the equal-rate reference, which read the landed ring's f(I) curves
-through both schemes. L1 to L17 come from a review of the landed project,
-which read its netlists, benches, documents and runs on a clean clone.
-Those not yet repaired are listed in ``signoff/pending``.
+The plan was reviewed against the requirements before design work began,
+and the landed design was reviewed again from its netlists, benches,
+documents and runs on a clean clone. The table below keeps every failing case
+that the reviews showed, with its fix and the bench or run that covers it.
+Numbered rows come from the first review of the plan, R rows from a second
+review of the plan, W rows from simulation while the blocks were designed, E
+rows from a review of the equal-rate reference, and L rows from the review of
+the landed project. Figures are kept in the datasheet, and cases still open
+are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,194 +29,152 @@ Those not yet repaired are listed in ``signoff/pending``.
      - Fix, or reason for none
      - Test or run
    * - 1
-     - One pnp unit at 1 uA gives VBE 0.676 V, a slope of 1/659 per C and a
-       trim step of 0.16 C, and 0.76 V of VBE at ss_cold.
+     - One pnp unit at 1 uA gave too little VBE headroom at ss_cold and a
+       slope far from the plan's.
      - serious
-     - Q1 is 10 units and Q2 80 units, near 0.1 uA each. alpha is set from the
-       simulated VBE.
-     - ``pnp_pair`` deck: VBE of 0.717, 0.619 and 0.494 V at -20, 27 and
-       85 C and a slope of 1/594 per C (``signoff sim signoff/picket_therm.toml
-       pnp_pair --corner tt``, schematic); trim bench slope
+     - Q1 is 10 units and Q2 80 units near 0.1 uA each, with alpha set from
+       the simulated VBE.
+     - ``pnp_pair`` deck; ``trim`` row
    * - 2
-     - Uncascoded copies N_T and N_R see 0.36 V more Vds at 1.98 V than at
-       1.62 V, which moves the copy ratio 0.9 to 2.5 % (1.3 to 3.8 C).
+     - Uncascoded copies N_T and N_R moved the copy ratio by several C over
+       the supply range.
      - serious
-     - Cascoded copies with replica-biased cascodes.
-     - ``supply`` row at every corner; ``copy_ratio`` deck
+     - The copies are cascoded with replica-biased cascodes.
+     - ``supply`` row; ``copy_ratio_change`` row
    * - 3
-     - An f0 of 1 % of f_R is 3 C by itself. An unstarved enable stage acts
-       as f0.
+     - An f0 of 1 % of f_R costs 3 C by itself, and an unstarved enable stage
+       acts as f0.
      - serious
-     - f0 under 0.1 % of f_R, every stage starved on both edges.
-     - ``vco_fi`` deck (f0/f_R at -20, 27, 85 C); trim row
+     - Every stage is starved on both edges, and the plan's 0.1 % stays the
+       limit of the f0 rows.
+     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows
    * - 4
-     - About 100 um^2 per mirror device gives sigma(K_T/K_R) of 1.7 to 2.5 %,
-       12 to 18 C before trim for the worst of 30 draws.
+     - Mirror devices of about 100 um^2 left the untrimmed error near the
+       15 C limit.
      - serious
-     - About 400 um^2 per diode and starver, for sigma(K_T/K_R) of 0.8 % or
-       less. Swapping the VCO roles between half windows is the next step if
-       the untrimmed row misses.
-     - ``untrimmed`` row (10 seeds a corner); ``vco_mismatch`` deck, see W2
+     - Diodes and starvers of about 400 um^2, with the chopped mode as the
+       next step.
+     - ``untrimmed_error`` row over 10 seeds; ``vco_mismatch`` deck
    * - 5
-     - M5 with its body at vss needs about 1.45 V of gate at ss_cold, at the
-       edge of the A2 output swing.
+     - M5 with its body at vss needed a gate at the edge of A2's swing at
+       ss_cold.
      - serious
-     - M5 with its body tied to its source (isolated p-well).
-     - ``follower_margin`` deck; ``loop`` and ``startup`` rows at ss_cold
+     - M5 has its body on its source in an isolated p-well.
+     - ``follower_gate_margin`` and ``follower_vds`` rows
    * - 6
-     - 660 um^2 input devices for 0.6 mV of offset put poles near 1 MHz at x
-       and e1, inside a 1 to 2 pF Miller design's crossover.
+     - Large input devices put poles inside the crossover of a small Miller
+       design.
      - moderate
-     - sigma(Vos) of 1.0 mV or less (about 240 um^2), crossover near 0.3 MHz.
-     - ``loop`` rows at three corners and three temperatures; ``untrimmed``
-       row
+     - The input devices were sized for about 1 mV of offset, with the
+       crossover near 0.3 MHz.
+     - ``pm_ptat`` and ``pm_ctat`` rows
    * - 7
-     - A gated count is the floor or ceiling of 128 f_T/f_R, so quantisation
-       takes the whole 1 count of the conversion row.
+     - A gated count takes the whole count of the conversion row in
+       quantisation.
      - moderate
-     - See R3, which replaced the same-window comparison.
-     - ``convert`` bench
+     - R3 replaced the same-window comparison.
+     - ``conversion`` rows
    * - 8
-     - The start-up budget equalled the 40 us limit and left out A1 slewing
-       into its Miller capacitor.
+     - The start-up budget equalled the limit and left out A1's slewing.
      - moderate
-     - Budget of 25 us, itemised.
-     - ``startup`` row at every corner, -20 and 85 C
+     - The budget was itemised to a smaller total.
+     - ``startup`` row
    * - 9
-     - With fout_t stuck and fout_r alive, the window closes, so a timeout on
-       the window never fires and the code lies between 0 and 127.
+     - With fout_t stuck and fout_r alive, the window closes and no timeout
+       fires.
      - moderate
-     - Timeout counted from en rising. Capture only after the synchronised
-       temperature gate has been seen high and then low.
-     - ``logic`` bench on the VCO model: fout_t held at 0 and at 1 and
-       fout_r held, each ending in code 4095 at cycle 65536
+     - The timeout counts from en, and capture waits for the synchronised
+       gate to rise and fall.
+     - ``logic_bench`` row, with each ring held high and low
    * - 10
      - With en high from power-up, the counter's flops start at random.
      - moderate
-     - en must be low for two clock cycles after VDD is valid. The ramp case
-       of the start-up bench judges the analog blocks alone.
-     - ``startup`` bench ramp case; ``reset`` test in Icarus
+     - en must be low for two clock cycles after the supply is valid.
+     - ``reset_test`` row; ramp case of the ``startup`` bench
    * - 11
      - The power table did not add up, and d_cosim draws no current.
      - moderate
-     - The transistors' power is the row, on the extracted core. The logic's
-       share, from the flow's power report on the routed counter at the
-       typical corner, is stated beside it in the datasheet (section 8).
-     - ``power`` row (transistors only); ``flow`` bench
+     - The row is the transistors' power, and the logic's share from the
+       flow is stated beside it.
+     - ``power`` row; ``flow`` bench
    * - 12
      - The trim budget left out product quantisation and trim rounding.
      - moderate
-     - Trim rounding is in the row. Product quantisation is stated in the
+     - Trim rounding is in the row, and quantisation is stated in the
        datasheet.
-     - ``trim`` row
+     - ``trim_error`` row
    * - R1
-     - The trim row runs on the schematic, while the specification takes it
-       from the extracted core. Wiring that loads one ring 2 % more moves the
-       error at 85 C by 1.2 C.
+     - The trim row ran on the schematic, where wiring that loads one ring
+       moves the error at 85 C.
      - serious
-     - ``picket_core`` matches the drawn core and passes DRC and LVS. Every
-       sensor row now runs on the extracted core, with the pnp pair, the bias
-       and the level buffers from their schematics. The ring was sized for
-       its drawn wiring (design note 5.3).
+     - Every sensor row runs on the extracted core, whose ring was sized for
+       its drawn wiring.
      - ``signoff/picket_core.toml``; the core's ``layout`` key in
        ``signoff/picket_therm.toml``
    * - R2
-     - The trim budget leaves out mismatch, whose temperature-dependent part
-       a 27 C trim does not remove (about 0.7 C sigma at 85 C).
+     - The trim budget left out mismatch, which a 27 C trim does not remove.
      - serious
-     - Each mismatch seed of the untrimmed bench is also trimmed at 27 C and
-       held to 3.0 C.
-     - ``untrimmed.trimmed_error_c``, own row ``trim_error_mismatch``
+     - Each mismatch seed is also trimmed at 27 C and held to the trim limit,
+       a row still open.
+     - ``trim_error_mismatch`` row
    * - R3
-     - The conversion row compared the code with mu from the edges of the
-       same window, so a wrong settled state of the loops reads as no error.
+     - A code compared with mu from its own window reads a wrong settled
+       state as no error.
      - serious
-     - The code is compared with 128 mu from a frequency run that starts
-       from the operating point in the same bench. The same-window figure is
-       kept as a diagnostic of the counter.
-     - ``convert.code_error_lsb`` against ``convert.code_error_window_lsb``
+     - mu comes from a span that the window does not hold (L3).
+     - ``conversion`` rows
    * - W1
-     - A starved stage switches where its input device can carry the
-       starving current, a threshold that moves with ln(I). In the first
-       ring f0/f_R ran from -3.6 % to +8.8 % at tt (hand runs of the
-       ``vco_fi`` deck), and the reading moved 53.6 C from 1.62 to 1.98 V
-       (``signoff sim`` of the ``supply`` bench at tt), both schematic.
+     - A starved stage switches at a threshold that moves with ln(I), which
+       bent f(I) and moved the reading with the supply.
      - serious
-     - A single threshold, with the high level clamped at vdd/2 and the low
-       level following a replica at the stage current. In the sign-off run
-       f0/f at 1 uA, from a line over 0.5 to 1.5 uA, is at most 2.7 % at tt
-       and 6.9 % at ss_cold (schematic ring), which still misses the 0.1 %
-       of the plan, so the rows stay open. The equal-rate reference cancels
-       the bend at 27 C, and the supply row is met.
-     - ``vco_f0_cold``, ``vco_f0_room``, ``vco_f0_hot`` rows; ``supply`` row
+     - One threshold, with the high level clamped and the low level set by a
+       replica, while the f0 rows stay open.
+     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows; ``supply``
+       row
    * - W2
-     - sigma(K_T/K_R) is 2.05 % over 12 mismatch samples at tt, against the
-       0.8 % of the plan. The replica and the ictl diode are common to all
-       five stages, so their offsets do not average.
+     - The ring's common devices made sigma(K_T/K_R) far larger than the
+       plan's.
      - serious
-     - The common devices (ictl diode, starver bias, replica and swing
-       reference) were enlarged, and each stage's pull-up is a long source
-       under a self-cascode. sigma(K_T/K_R) is 0.49 % over 12 samples at tt
-       with the input split included (design notes 2.14, 2.17 and 5.3).
-     - ``signoff sim signoff/picket_therm.toml vco_mismatch --corner tt
-       --samples 12`` (schematic, outside CI); ``untrimmed`` and
-       ``trim_error_mismatch`` rows
+     - The common devices were enlarged, and each pull-up is a long source
+       under a self-cascode.
+     - ``vco_mismatch`` deck (outside CI); ``untrimmed_error`` row
    * - W3
-     - M3 drained into the NMOS diode stack with 0.39 V of Vsd at 1.62 V while
-       M1 and M2 had 1.0 V, so the PTAT copy moved 0.57 % with the supply
-       and the front end's current ratio moved 0.0014 (0.85 C) at tt.
+     - M3 drained into the diode stack with much less Vsd than M1 and M2, so
+       the PTAT copy moved with the supply.
      - serious
-     - Drain cascodes on M1, M2 and M3 that hold their drains at one voltage.
-       The ratio now moves under 0.0002 at every corner and temperature.
-     - ``front_end_supply_change`` row at -20, 27 and 85 C
+     - Drain cascodes hold the drains of M1, M2 and M3 at one voltage.
+     - ``front_end_supply_change`` row
    * - E0
-     - With the reference ring at 2 uA and the temperature ring at 1 uA, an
-       f0 that moves 2 % of f with the supply moved the reading 6.4 C from
-       1.62 to 1.98 V, and left about 6 C after a 27 C trim at ff_hot.
+     - An f0 that moves with the supply moved the reading by several C with
+       the reference at twice the temperature ring's current.
      - serious
-     - Equal-rate reference. A split diode equal to the ring's own input
-       diode takes half of I_R, so both rings run at one current at 27 C,
-       the counter halves its temperature count and the posts take mu as
-       f_T/(2 f_R). On the extracted core the supply shift is at most
-       0.14 C and the error after trim at most 2.39 C (ss_cold).
-     - ``supply`` and ``trim`` rows at every corner
+     - The equal-rate reference runs both rings at one current at 27 C.
+     - ``supply_shift`` and ``trim_error`` rows
    * - E1
-     - The split alone puts both rings near 2 MHz, so the 12 us spans and the
-       conversion run held too few reference periods.
+     - The split alone put both rings near 2 MHz, too slow for the benches'
+       spans.
      - serious
-     - The ictl diode is one bias unit, so the copies take about 3.5 times
-       the share of ictl that the first ring gave them. The extracted
-       reference now runs at 3.3 to 3.4 MHz at ss_cold, 3.7 MHz at tt and
-       4.1 to 4.25 MHz at ff_hot (design notes 5.1, 5.3 and 2.20). Every span
-       holds 16 reference periods at the slowest corner after 1 us of
-       settling.
-     - Every frequency bench at ss_cold; ``conversion`` rows
+     - The ring's copies take a larger share of ictl, and every span is now
+       counted in reference periods (L10).
+     - ``reference_rate_low`` row of the drawn core
    * - E2
-     - f0 and K were fitted over 0.5 to 3 uA, where the rings no longer run.
+     - f0 and K were fitted where the rings no longer run.
      - moderate
-     - The ``vco_fi`` deck fits over 0.5 to 1.5 uA, around the 1 uA that each
-       ring carries at 27 C, and takes f0 as a share of f at 1 uA. The f0 rows
-       keep their limit and stay open. The model bench fits the extracted
-       rings over 0.5 to 1.5 times their own 27 C current at -20, 27 and
-       85 C.
-     - ``vco_f0_cold``, ``vco_f0_room`` and ``vco_f0_hot`` rows;
-       ``model_agreement`` row
+     - The fits sit around the rings' own currents (L7).
+     - ``vco_f0_*`` rows; ``model_agreement`` row
    * - E3
-     - Two rings at one rate can pull into lock through coupling, which would
-       flatten the reading around 27 C.
+     - Two rings at one rate can pull into lock and flatten the reading near
+       27 C.
      - moderate
-     - The drawn rings have no parallel runs between their nodes, a vss line
-       between them and their own supply straps. The extracted netlist holds
-       no capacitor between the ring nodes of the two rings. Over 400 us at
-       rates 0.2 % apart the ratio is 1.00211, the same in each third, with
-       3 slips (datasheet, section 11).
-     - ``make pulling`` (extracted rings, 25.7 C)
+     - The ring nodes have no parallel runs, a vss line between the rings and
+       their own supply straps.
+     - ``make pulling`` (outside CI)
    * - E4
-     - code had no reset, so it was unknown in Icarus until the first capture.
+     - code had no reset, so it was unknown in Icarus until the first
+       capture.
      - moderate
-     - code and done clear while en is low, and code reads 0 then.
-     - Counter testbench (``tests/test_counter.py``); ``reset`` test in
-       Icarus
+     - code and done clear while en is low.
+     - ``reset_test`` row; ``tests/test_counter.py``
    * - L1
      - The README's example failed, because make exports TEMP and Icarus
        reads it as its temporary folder.
@@ -227,37 +184,98 @@ Those not yet repaired are listed in ``signoff/pending``.
    * - L2
      - The README had no set-up step, and numpy 1.24 lacks np.trapezoid.
      - minor
-     - ``make convert`` and ``make test`` install requirements.txt first,
-       which asks for numpy 2.0.
+     - ``make convert`` and ``make test`` install requirements.txt, which
+       asks for numpy 2.0.
      - ``make test``
+   * - L3
+     - The conversion row took mu from every settled period, the window
+       included.
+     - serious
+     - mu comes from a counted span of reference periods after the window
+       closes.
+     - ``conversion`` rows; ``tests/test_convert.py``
+   * - L4
+     - The conversion bench had an ideal clock and no enable sequence.
+     - serious
+     - A pulse clock with real edges drives a kit buffer through 50 Ohm, and
+       at tt one en starts the analog top and the counter.
+     - ``conversion_typical`` and ``conversion`` rows
    * - L5
      - The core's loop bench fed ideal bias currents and loaded the rings with
        bare gates.
      - moderate
-     - The bench holds the bias cell, the level buffers and their buf_2
-       loads.
+     - The bench holds the bias cell, the level buffers and their loads.
      - ``core_phase_margin`` row
    * - L6
-     - The split diode fault cost three trim reruns, and no circuit fault moves
-       a figure of the model.
+     - The split diode fault cost three trim reruns, and no circuit fault
+       moved a figure of the model.
      - moderate
-     - The split diode fault is aimed at LVS of the drawn core. The circuit
-       fault is not built yet.
-     - ``split_unit_dummy`` in ``picket_core.toml``
+     - The split fault is aimed at LVS, and a larger stage capacitor in both
+       views is caught by the reference rate.
+     - ``split_unit_dummy`` and ``stage_cap_large`` faults
+   * - L7
+     - The model was compared with the transistors only where it was fitted.
+     - serious
+     - The fits follow the rings' own currents over more temperatures, and
+       the row adds a temperature that no fit uses.
+     - ``model_agreement`` row
+   * - L8
+     - The model's conversion reset en at time zero, in a race with Icarus's
+       start-up.
+     - minor
+     - en is set after a delay, as in the benches.
+     - ``make convert``
    * - L9
      - A patch backup was committed, and the layout drew a core with no rings
        when rings.py was missing.
      - minor
      - The backup is deleted, and rings.py is imported plainly.
      - ``make gds``
+   * - L10
+     - Spans fixed in seconds held too few periods where the rings run
+       slowest.
+     - serious
+     - The frequency benches stop on a count of reference edges, and the
+       trim bench runs at the crossings too.
+     - ``trim``, ``untrimmed``, ``supply`` and ``core_rate`` benches;
+       ``make crossings``
+   * - L11
+     - The documents quoted several runs, one of them a failed sign-off.
+     - moderate
+     - Every figure of the README and the datasheet comes from one run,
+       named with its commit.
+     - Datasheet, section 6
    * - L12
-     - The flow claimed an equivalence check that has no command, and the
-       logic bench never held fout_r low.
+     - The flow claimed an equivalence check with no command, and the logic
+       bench never held fout_r low.
      - minor
      - The claim is dropped, and the bench holds fout_r low.
      - ``logic_bench`` row
+   * - L13
+     - The review table held long cells and figures that went stale.
+     - minor
+     - One sentence a cell, with figures left to the datasheet.
+     - This table
+   * - L14
+     - The start-up record ended shortly after the settling time.
+     - moderate
+     - The record runs to twice the settling time, and the post fails a
+       shorter one.
+     - ``startup`` row; ``tests/test_startup.py``
+   * - L15
+     - The integration error of the sensor benches was carried by no
+       accuracy figure.
+     - moderate
+     - Trapezoidal integration at a 2 ns step, with its error stated in the
+       datasheet.
+     - Design note 4.19
    * - L16
      - Antenna violations left after repair were not counted.
      - moderate
      - flow.violations adds the nets of the final antenna check.
      - ``route_violations`` row; ``tests/test_flow.py``
+   * - L17
+     - The run-time row measured CI against 45 minutes.
+     - minor
+     - The row measures against the specification's 30 minutes.
+     - ``run_time_budget`` in ``signoff/pending``; datasheet, section 10

@@ -66,9 +66,10 @@ module picket_convert;
         if (!$value$plusargs("trim=%d", trim_value))
             trim_value = 0;
 
-        // en falls from unknown at power-up, which resets every domain, and
-        // stays low for two clock cycles before the conversion
-        en = 1'b0;
+        // en falls from unknown 1 ns after power-up, so that every process
+        // has started and sees the fall, which resets every domain. It stays
+        // low for two clock cycles before the conversion.
+        #1 en = 1'b0;
         repeat (2) @(posedge clk);
         #3 en = 1'b1;
         cycles = 0;

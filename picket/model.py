@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -23,13 +24,39 @@ DECKS = ROOT / "benches" / "model"
 PARAMETERS = ROOT / "model" / "parameters"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-TEMPERATURES = (-20.0, 27.0, 85.0)
-SHARES = (0.5, 1.0, 1.5)
-SKIP_S = 1e-6
-CORE_STOP_S = 6.5e-6
-PERIODS = 17
-STEP_S = 2e-9
-MIN_PERIODS = 16
+# Temperatures. The ring lines are fitted at CHARACTERISED, and the core
+# alone also runs at UNFITTED, so that the agreement covers temperatures
+# which no fit uses. A parabola through -20, 27 and 85 C missed the
+# extracted core by 0.68 C at 70 C at ff_hot, where the rings' rate at a
+# fixed current bends upward above 50 C, so 55 C is characterised as well.
+CHARACTERISED = (-20.0, 27.0, 55.0, 85.0)
+UNFITTED      = (5.0, 70.0)
+COMPARED      = tuple(sorted(CHARACTERISED + UNFITTED))
+REFERENCE_C   = 27.0
+
+# Spans. SLOWEST_HZ is the slower ring at ss and 1.98 V, the slowest
+# condition that the sensor allows, and bounds every run. The closed-loop
+# core needs 1 us to settle. A ring on a fixed source runs within 0.4 % of
+# its final rate 0.5 us after its operating point (ff, 27 C), and both rings
+# drift alike after that, so their ratio moves by less than 1e-4.
+CORE_SKIP_S  = 1e-6
+RING_SKIP_S  = 0.5e-6
+STEP_S       = 2e-9
+MIN_PERIODS  = 16
+SPAN_PERIODS = 17.5
+PILOT_EDGES  = 5
+RATE_MARGIN  = 0.95
+SLOWEST_HZ   = 2.5e6
+
+# ngspice runs at once, one thread each
+WORKERS = 3
+
+# parameter rows
+MIN_ROWS      = 3
+MAX_ROWS      = 5
+MIN_CURRENT_A = 1e-9
+MAX_CURRENT_A = 1e-3
+MAX_RATE_HZ   = 1e9
 
 FIELDS = ("temperature", "f0_t", "k_t", "i_t", "f0_r", "k_r", "i_r")
 HEADER = "# temp_c    f0_t_hz        k_t_hz_per_a   i_t_a          f0_r_hz        k_r_hz_per_a   i_r_a"
@@ -64,6 +91,17 @@ class Parameters:
     def mu(self):
         return self.f_t() / (2 * self.f_r())
 
+    def check(self):
+        """Reject a row that no ring of this sensor can have, such as one with swapped fields."""
+        for ring, f0, k, current, own in (("T", self.f0_t, self.k_t, self.i_t, self.i_t),
+                                          ("R", self.f0_r, self.k_r, self.i_r, self.i_r / 2)):
+            rate = f0 + k * own
+            if not MIN_CURRENT_A < current < MAX_CURRENT_A:
+                raise ModelError(f"{ring} ring at {self.temperature:g} C: {current:g} A is no ring current")
+            if not (k > 0 and 0 < rate < MAX_RATE_HZ and abs(f0) < rate):
+                raise ModelError(f"{ring} ring at {self.temperature:g} C: f0 = {f0:g} Hz and "
+                                 f"K = {k:g} Hz/A give no ring rate")
+
 
 def fit_line(currents, frequencies):
     """(f0, K) of the least-squares line f = f0 + K I."""
@@ -77,6 +115,33 @@ def fit_line(currents, frequencies):
         raise ModelError("a line needs two different currents")
     slope, intercept = np.polyfit(currents, frequencies, 1)
     return float(intercept), float(slope)
+
+
+def characterise(temperature, currents, points):
+    """Parameters at one temperature from the core's currents and the ring runs.
+
+    currents is (i_t, i_r) of the whole core. Each point is (i_t, i_r, f_t,
+    f_r) of one ring run, with i_r the current into ictl_r, so the reference
+    ring's line is taken against half of it. Each ring's operating current
+    must lie within the currents of its fit.
+    """
+    if len(points) < 2:
+        raise ModelError(f"{len(points)} ring runs at {temperature:g} C, a line needs two")
+    try:
+        i_t, i_r = (float(value) for value in currents)
+        runs = np.array(points, dtype=float).reshape(len(points), 4)
+    except (TypeError, ValueError):
+        raise ModelError(f"unreadable currents or ring runs at {temperature:g} C") from None
+    f0_t, k_t = fit_line(runs[:, 0], runs[:, 2])
+    f0_r, k_r = fit_line(runs[:, 1] / 2, runs[:, 3])
+    for ring, current, fitted in (("T", i_t, runs[:, 0]), ("R", i_r / 2, runs[:, 1] / 2)):
+        low, high = fitted.min(), fitted.max()
+        if not low * (1 - 1e-9) <= current <= high * (1 + 1e-9):
+            raise ModelError(f"{ring} ring at {temperature:g} C runs on {current:g} A, outside its "
+                             f"fit from {low:g} to {high:g} A")
+    row = Parameters(float(temperature), f0_t, k_t, i_t, f0_r, k_r, i_r)
+    row.check()
+    return row
 
 
 def write_parameters(path, rows, comments):
@@ -102,29 +167,79 @@ def read_parameters(path):
             raise ModelError(f"{path}:{number}: not a row of numbers") from None
         if len(values) != len(FIELDS) or not all(math.isfinite(value) for value in values):
             raise ModelError(f"{path}:{number}: {len(values)} values, not {len(FIELDS)} finite ones")
-        rows.append(Parameters(*values))
+        row = Parameters(*values)
+        try:
+            row.check()
+        except ModelError as error:
+            raise ModelError(f"{path}:{number}: {error}") from None
+        rows.append(row)
     if not rows:
         raise ModelError(f"{path} holds no parameters")
     return sorted(rows, key=lambda row: row.temperature)
 
 
-def interpolate(rows, temperature):
-    """Parameters at any temperature, each field on a parabola through the rows given.
+# ---------------------------------------------------------------------------
+# Interpolation in temperature
+# ---------------------------------------------------------------------------
+# Each ring's rate is split into its rate at a fixed current, the current at
+# the 27 C row (I_T0 for the temperature ring, I_R0/2 for the reference
+# ring), and the line's slope about it:
+#
+#     f_T(T) = g_T(T) + K_T(T) (I_T(T) - I_T0),   g_T = f0_T + K_T I_T0
+#     f_R(T) = g_R(T) + K_R(T) (I_R(T) - I_R0)/2, g_R = f0_R + K_R I_R0/2
+#
+# and every quantity q = g_T, g_R, K_T, K_R, I_T, I_R follows the Lagrange
+# polynomial through the rows at T_j,
+#
+#     q(T) = sum_j q_j prod_{m != j} (T - T_m) / (T_j - T_m).
+#
+# The rings' own drift and the currents' drift are smooth apart, while their
+# product at the operating point is less so, and f0 alone swings with each
+# small change of the slope. In two runs of the model bench at each corner,
+# this form on the rows at -20, 27, 55 and 85 C met the extracted core
+# within 0.22 C at 5 and 70 C (worst at 70 C, ff_hot), against 0.26 C with
+# the rate at the operating point interpolated directly.
 
-    Three rows at -20, 27 and 85 C are characterised; nothing outside their
-    span is extrapolated.
+def lagrange_weights(temperatures, temperature):
+    weights = []
+    for j, node in enumerate(temperatures):
+        weight = 1.0
+        for m, other in enumerate(temperatures):
+            if m != j:
+                weight *= (temperature - other) / (node - other)
+        weights.append(weight)
+    return np.array(weights)
+
+
+def interpolate(rows, temperature):
+    """Parameters at any temperature from MIN_ROWS to MAX_ROWS characterised rows.
+
+    One row must be at REFERENCE_C. Nothing outside the rows' span is
+    extrapolated.
     """
-    temperatures = np.array([row.temperature for row in rows])
-    if np.unique(temperatures).size != len(rows) or len(rows) < 2:
-        raise ModelError("the parameter rows need two or more different temperatures")
+    temperatures = np.array([row.temperature for row in rows], dtype=float)
+    if not MIN_ROWS <= len(rows) <= MAX_ROWS:
+        raise ModelError(f"{len(rows)} parameter rows, the interpolation takes {MIN_ROWS} to {MAX_ROWS}")
+    if np.unique(temperatures).size != len(rows):
+        raise ModelError("two parameter rows share one temperature")
     if not temperatures.min() <= temperature <= temperatures.max():
         raise ModelError(f"{temperature} C lies outside {temperatures.min()} to {temperatures.max()} C")
-    degree = min(2, len(rows) - 1)
-    values = [temperature]
-    for name in FIELDS[1:]:
-        column = np.array([getattr(row, name) for row in rows])
-        values.append(float(np.polyval(np.polyfit(temperatures, column, degree), temperature)))
-    return Parameters(*values)
+    references = [row for row in rows if row.temperature == REFERENCE_C]
+    if not references:
+        raise ModelError(f"the parameter rows hold no row at {REFERENCE_C:g} C")
+    i_t0, i_r0 = references[0].i_t, references[0].i_r
+    weights = lagrange_weights(temperatures, temperature)
+
+    def value(quantity):
+        return float(np.dot(weights, [quantity(row) for row in rows]))
+
+    i_t = value(lambda row: row.i_t)
+    i_r = value(lambda row: row.i_r)
+    k_t = value(lambda row: row.k_t)
+    k_r = value(lambda row: row.k_r)
+    g_t = value(lambda row: row.f0_t + row.k_t * i_t0)
+    g_r = value(lambda row: row.f0_r + row.k_r * i_r0 / 2)
+    return Parameters(float(temperature), g_t - k_t * i_t0, k_t, i_t, g_r - k_r * i_r0 / 2, k_r, i_r)
 
 
 # ---------------------------------------------------------------------------
@@ -220,52 +335,122 @@ def frequencies(path, start):
     return f_t, f_r
 
 
-def core_runs(folder, fields):
-    """Front-end currents and ring rates of the whole core at each temperature."""
-    text = fill("core.sp", {**fields, "TEMPERATURES": " ".join(f"{value:g}" for value in TEMPERATURES),
-                            "START": f"{SKIP_S:g}", "STOP": f"{CORE_STOP_S:g}"})
-    output = run_deck(folder, "core", text)
-    runs = {}
-    for temperature in TEMPERATURES:
-        key = f"current_{temperature:g} = "
-        lines = [line for line in output.splitlines() if line.startswith(key)]
-        if len(lines) != 1:
-            raise ModelError(f"core.log holds no currents at {temperature:g} C")
-        try:
-            i_t, i_r = (float(word) for word in lines[0][len(key):].split())
-        except ValueError:
-            raise ModelError(f"core.log: unreadable currents at {temperature:g} C") from None
-        if not (i_t > 0 and i_r > 0):
-            raise ModelError(f"the front end sinks {i_t:g} and {i_r:g} A at {temperature:g} C")
-        # mu as the trim bench takes it, whose temperature ring may show
-        # fewer than 16 periods at -20 C
-        ring_t, ring_r = measure.read_wrdata(folder / f"rings_{temperature:g}.txt", 2)
-        mu = post.mu_from_rings(ring_t, ring_r, SKIP_S)
-        f_r = measure.frequency(*ring_r, post.span_threshold(ring_r, SKIP_S, ring_r[0][-1]),
-                                start=SKIP_S, min_periods=MIN_PERIODS)
-        runs[temperature] = (i_t, i_r, mu, f_r)
-    return runs
+def span(start):
+    """Control lines of one transient that stops SPAN_PERIODS of its slower ring after start.
+
+    A pilot times both rings over their first PILOT_EDGES rising edges, and
+    the same run then resumes to its counted stop. The pilot and the longest
+    run are set by the slowest ring that the sensor allows.
+    """
+    slowest = RATE_MARGIN * SLOWEST_HZ
+    lines = ["* pilot to the first rising edges after the skip",
+             f"stop when time > {start + (PILOT_EDGES + 1) / slowest:.4e}",
+             f"tran {STEP_S:g} {start + SPAN_PERIODS / slowest:.4e}"]
+    for ring in ("t", "r"):
+        lines += [f"meas tran high_{ring} max ring_{ring} from={start:g}",
+                  f"meas tran low_{ring} min ring_{ring} from={start:g}",
+                  f"let middle_{ring} = (high_{ring} + low_{ring}) / 2",
+                  f"meas tran first_{ring} when ring_{ring}=$&middle_{ring} rise=1 from={start:g}",
+                  f"meas tran last_{ring} when ring_{ring}=$&middle_{ring} rise={PILOT_EDGES} from={start:g}",
+                  f"let period_{ring} = (last_{ring} - first_{ring}) / {PILOT_EDGES - 1}"]
+    lines += ["let period = period_t",
+              "if period_r > period",
+              "  let period = period_r",
+              "end",
+              "",
+              "* the same run carries on to its counted stop",
+              f"let stop_s = {start:g} + {SPAN_PERIODS:g} * period",
+              "delete all",
+              "stop when time > $&stop_s",
+              "resume",
+              "delete all"]
+    return "\n".join(lines)
 
 
-def ring_runs(folder, fields, temperature, i_t27, i_r27, f27):
-    """Rates of both rings at each share of their 27 C currents."""
-    # Each span holds 17 periods of the slower ring at 0.9 of its 27 C rate
-    # scaled by the share, so the 16 that a frequency needs survive the
-    # ring's drift with temperature.
-    lines = []
-    for index, share in enumerate(SHARES):
-        stop = SKIP_S + PERIODS / (0.9 * f27 * share)
-        lines += [f"alter iring_t dc = {share * i_t27:.6e}",
-                  f"alter iring_r dc = {share * i_r27:.6e}",
-                  f"tran {STEP_S:g} {stop:.4e}",
-                  f"wrdata share_{index}.txt ring_t ring_r"]
-    name = f"rings_{post.temperature_name(temperature)}"
+@dataclasses.dataclass(frozen=True)
+class CoreRun:
+    i_t: float
+    i_r: float
+    f_t: float
+    f_r: float
+    mu: float
+
+
+def core_run(folder, fields, temperature):
+    """Front-end currents, ring rates and mu of the whole core at one temperature."""
+    name = f"core_{post.temperature_name(temperature)}"
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    output = run_deck(work, name, fill("core.sp", {**fields, "TEMPERATURE": f"{temperature:g}",
+                                                   "SPAN": span(CORE_SKIP_S), "START": f"{CORE_SKIP_S:g}",
+                                                   "RECORD": "rings.txt"}))
+    lines = [line for line in output.splitlines() if line.startswith("currents = ")]
+    if len(lines) != 1:
+        raise ModelError(f"{name}.log holds no currents")
+    try:
+        i_t, i_r = (float(word) for word in lines[0].split("=")[1].split())
+    except ValueError:
+        raise ModelError(f"{name}.log: unreadable currents") from None
+    if not (i_t > 0 and i_r > 0):
+        raise ModelError(f"the front end sinks {i_t:g} and {i_r:g} A at {temperature:g} C")
+    f_t, f_r = frequencies(work / "rings.txt", CORE_SKIP_S)
+    mu = post.mu_from_rings(*measure.read_wrdata(work / "rings.txt", 2), CORE_SKIP_S)
+    return CoreRun(i_t, i_r, f_t, f_r, mu)
+
+
+def fit_temperatures(temperature):
+    """Temperatures whose core currents the ring runs at temperature take.
+
+    The first is the temperature itself, the second the next characterised
+    temperature (the one below for the hottest), so each line spans the
+    currents that the rings run at between two characterised temperatures.
+    """
+    index = CHARACTERISED.index(temperature)
+    partner = CHARACTERISED[index + 1] if index + 1 < len(CHARACTERISED) else CHARACTERISED[index - 1]
+    return (temperature, partner)
+
+
+def ring_run(folder, fields, temperature, index, i_t, i_r):
+    """Rates (f_t, f_r) of both rings on fixed currents, front end held off."""
+    name = f"rings_{post.temperature_name(temperature)}_{index}"
     work = folder / name
     work.mkdir(exist_ok=True)
     run_deck(work, name, fill("rings.sp", {**fields, "TEMPERATURE": f"{temperature:g}",
-                                           "RUNS": "\n".join(lines)}))
-    rates = [frequencies(work / f"share_{index}.txt", SKIP_S) for index in range(len(SHARES))]
-    return [share * i_t27 for share in SHARES], [share * i_r27 for share in SHARES], rates
+                                           "I_T": f"{i_t:.6e}", "I_R": f"{i_r:.6e}",
+                                           "SPAN": span(RING_SKIP_S), "RECORD": "rings.txt"}))
+    return frequencies(work / "rings.txt", RING_SKIP_S)
+
+
+def simulate(folder, fields):
+    """Core runs at every compared temperature and ring runs at every characterised one.
+
+    WORKERS ngspice runs go at once. A ring run starts as soon as the core
+    runs that give its currents are done.
+    """
+    core, points = {}, {temperature: {} for temperature in CHARACTERISED}
+    waiting = [(temperature, index, source) for temperature in CHARACTERISED
+               for index, source in enumerate(fit_temperatures(temperature))]
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        jobs = {pool.submit(core_run, folder, fields, temperature): ("core", temperature)
+                for temperature in CHARACTERISED + UNFITTED}
+        while jobs:
+            finished, _ = concurrent.futures.wait(jobs, return_when=concurrent.futures.FIRST_COMPLETED)
+            for job in finished:
+                kind, key = jobs.pop(job)
+                if kind == "core":
+                    core[key] = job.result()
+                else:
+                    temperature, index, source = key
+                    points[temperature][index] = (core[source].i_t, core[source].i_r, *job.result())
+            for entry in [entry for entry in waiting if entry[0] in core and entry[2] in core]:
+                waiting.remove(entry)
+                temperature, index, source = entry
+                jobs[pool.submit(ring_run, folder, fields, temperature, index,
+                                 core[source].i_t, core[source].i_r)] = ("ring", entry)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return core, {temperature: [runs[index] for index in sorted(runs)] for temperature, runs in points.items()}
 
 
 def bench():
@@ -274,45 +459,41 @@ def bench():
     fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
               "STDCELLS": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"}
 
-    # whole core: currents and the transistors' own mu
-    core = core_runs(folder, fields)
-    i_t27, i_r27, _, f_r27 = core[27.0]
+    # whole core and rings on bench currents
+    core, points = simulate(folder, fields)
 
-    # rings on bench currents, a line for each
-    rows = []
-    for temperature in TEMPERATURES:
-        currents_t, currents_r, rates = ring_runs(folder, fields, temperature, i_t27, i_r27, f_r27)
-        f0_t, k_t = fit_line(currents_t, [rate[0] for rate in rates])
-        f0_r, k_r = fit_line([current / 2 for current in currents_r], [rate[1] for rate in rates])
-        i_t, i_r = core[temperature][:2]
-        rows.append(Parameters(temperature, f0_t, k_t, i_t, f0_r, k_r, i_r))
-        name = post.temperature_name(temperature)
-        post.print_figure(f"f0_ratio_t_{name}", abs(f0_t) / (f0_t + k_t * i_t27))
-        post.print_figure(f"f0_ratio_r_{name}", abs(f0_r) / (f0_r + k_r * i_r27 / 2))
+    # a line for each ring at each characterised temperature
+    rows = [characterise(temperature, (core[temperature].i_t, core[temperature].i_r), points[temperature])
+            for temperature in CHARACTERISED]
+    for row in rows:
+        name = post.temperature_name(row.temperature)
+        post.print_figure(f"f0_ratio_t_{name}", abs(row.f0_t) / row.f_t())
+        post.print_figure(f"f0_ratio_r_{name}", abs(row.f0_r) / row.f_r())
     write_parameters(folder / "parameters.txt", rows,
                      [f"VCO model parameters at {corner}, extracted core",
                       "Generated by the model bench (python3 -m picket.model bench), copied by",
                       "make model-parameters. Do not edit by hand; run the target again."])
 
-    # model against transistors
+    # model on interpolated parameters against transistors
     image = compile_model(folder)
     curve = reading.fixed_curve()
     codes, model_readings, transistor_readings = [], [], []
-    for row in rows:
-        i_t, i_r, mu, _ = core[row.temperature]
-        code = convert(image, row)
+    for temperature in COMPARED:
+        run = core[temperature]
+        parameters = interpolate(rows, temperature)
+        code = convert(image, parameters)
         codes.append(code)
         model_readings.append(curve.temperature(code))
-        transistor_readings.append(curve.temperature(reading.code_from_mu(mu)))
-        name = post.temperature_name(row.temperature)
-        post.print_figure(f"i_t_ua_{name}", i_t * 1e6)
-        post.print_figure(f"i_r_ua_{name}", i_r * 1e6)
-        post.print_figure(f"mu_{name}", mu)
-        post.print_figure(f"mu_model_{name}", row.mu())
+        transistor_readings.append(curve.temperature(reading.code_from_mu(run.mu)))
+        name = post.temperature_name(temperature)
+        post.print_figure(f"i_t_ua_{name}", run.i_t * 1e6)
+        post.print_figure(f"i_r_ua_{name}", run.i_r * 1e6)
+        post.print_figure(f"mu_{name}", run.mu)
+        post.print_figure(f"mu_model_{name}", parameters.mu())
         post.print_figure(f"code_model_{name}", code)
         post.print_figure(f"difference_c_{name}", model_readings[-1] - transistor_readings[-1])
     post.print_figure("agreement_c", agreement(model_readings, transistor_readings))
-    post.print_figure("step_c", step(TEMPERATURES, codes))
+    post.print_figure("step_c", step(COMPARED, codes))
 
 
 # ---------------------------------------------------------------------------
@@ -340,7 +521,6 @@ def convert_command(args):
 
 def run_many(jobs, workers):
     """Codes of (parameters, trim) jobs, each conversion one vvp process."""
-    import concurrent.futures
     with tempfile.TemporaryDirectory() as folder:
         image = compile_model(folder)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -349,7 +529,7 @@ def run_many(jobs, workers):
 
 def sweep_command(args):
     curve = reading.fixed_curve()
-    temperatures = np.arange(TEMPERATURES[0], TEMPERATURES[-1] + 0.5, 1.0)
+    temperatures = np.arange(CHARACTERISED[0], CHARACTERISED[-1] + 0.5, 1.0)
     lines = [f"# Generated by {args.written_by} from model/parameters/*.txt, 4096-cycle window,",
              "# one-point trim at 27 C on the same model. Do not edit by hand; run the target again.",
              "corner,temp_c,code,reading_c,error_c"]

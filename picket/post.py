@@ -17,15 +17,18 @@ from picket import measure, reading
 # operating point.
 SKIP_S = 1e-6
 REFERENCE_SPLIT = 2
+PERIODS = 16
+UNTRIMMED_PERIODS = 8
 TRIM_TEMPERATURES = (-20, -5, 10, 25, 27, 40, 55, 70, 85)
 UNTRIMMED_TEMPERATURES = (-20, 27, 85)
 SUPPLIES = ("1.62", "1.98")
 SETTLE_TOLERANCE = 0.01
-RAMP_END_S = 100e-6
-ENABLE_LOW_S = 125e-6
-ENABLE_AT_S = 127e-6
+RAMP_END_S = 20e-6
+ENABLE_LOW_S = 1e-6
+ENABLE_AT_S = 3e-6
 CONVERT_WINDOW = 128
-CONVERT_ENABLE_S = 1e-6
+CONVERT_EARLIEST_S = 1e-6
+CONVERT_SPAN_PERIODS = 16
 
 
 # ---------------------------------------------------------------------------
@@ -45,21 +48,22 @@ def span_threshold(record, start, stop):
     return threshold(inside)
 
 
-def rate_ratio(ring_t, ring_r, start, stop=None):
+def rate_ratio(ring_t, ring_r, start, stop=None, periods=PERIODS):
     """f_T/f_R over one span, at the mid-swing of the reference ring there."""
     high = ring_r[0][-1] if stop is None else stop
-    return measure.ratio(ring_t, ring_r, span_threshold(ring_r, start, high), start=start, stop=stop)
+    return measure.ratio(ring_t, ring_r, span_threshold(ring_r, start, high), start=start, stop=stop,
+                         min_periods=periods)
 
 
-def mu_from_rings(ring_t, ring_r, start, stop=None):
+def mu_from_rings(ring_t, ring_r, start, stop=None, periods=PERIODS):
     """mu = f_T/(2 f_R), because the reference ring runs on half of I_R."""
-    return rate_ratio(ring_t, ring_r, start, stop) / REFERENCE_SPLIT
+    return rate_ratio(ring_t, ring_r, start, stop, periods) / REFERENCE_SPLIT
 
 
-def mu_from_file(path):
+def mu_from_file(path, periods=PERIODS):
     """mu after the start-up periods, from a wrdata file of the two ring outputs."""
     signal, reference = measure.read_wrdata(path, 2)
-    return mu_from_rings(signal, reference, signal[0][0] + SKIP_S)
+    return mu_from_rings(signal, reference, signal[0][0] + SKIP_S, periods=periods)
 
 
 def temperature_name(temperature):
@@ -76,10 +80,10 @@ def print_figure(name, value):
 # Benches
 # ---------------------------------------------------------------------------
 
-def sweep(folder, temperatures):
+def sweep(folder, temperatures, periods=PERIODS):
     mus = []
     for temperature in temperatures:
-        mu = mu_from_file(folder / f"mu_{temperature:g}.txt")
+        mu = mu_from_file(folder / f"mu_{temperature:g}.txt", periods)
         print_figure(f"mu_{temperature_name(temperature)}", mu)
         mus.append(mu)
     return mus
@@ -94,7 +98,7 @@ def trim(folder):
 
 
 def untrimmed(folder):
-    mus = sweep(folder, UNTRIMMED_TEMPERATURES)
+    mus = sweep(folder, UNTRIMMED_TEMPERATURES, UNTRIMMED_PERIODS)
     curve = reading.fixed_curve()
     before = reading.errors(curve, UNTRIMMED_TEMPERATURES, mus, trimmed=False)
     after = reading.errors(curve, UNTRIMMED_TEMPERATURES, mus, trimmed=True)
@@ -164,25 +168,51 @@ def core_loop(folder):
     print_figure("pm_deg", min(margins.values()))
 
 
+def core_rate(folder):
+    """Rates of both rings of the drawn core after the start-up periods."""
+    ring_t, ring_r = measure.read_wrdata(folder / "rate.txt", 2)
+    start = ring_r[0][0] + SKIP_S
+    threshold_r = span_threshold(ring_r, start, ring_r[0][-1])
+    threshold_t = span_threshold(ring_t, start, ring_t[0][-1])
+    print_figure("f_t_mhz", measure.frequency(*ring_t, threshold_t, start=start, min_periods=12) * 1e-6)
+    print_figure("f_r_mhz", measure.frequency(*ring_r, threshold_r, start=start) * 1e-6)
+
+
+def settle_case(path, origin):
+    """Settling time of the slower ring from origin, in a record at least twice that long.
+
+    A record whose span after origin is shorter than twice the settling time
+    found fails, so that a slow tail cannot pass unseen.
+    """
+    times, lengths = [], []
+    for time, value in measure.read_wrdata(path, 2):
+        inside = time >= origin
+        tail = value[inside][-value[inside].size // 4:]
+        times.append(measure.settle_time(time[inside], value[inside], threshold(tail), SETTLE_TOLERANCE, origin))
+        lengths.append(time[-1] - origin)
+    settle, length = max(times), min(lengths)
+    if length < 2 * settle:
+        raise measure.MeasureError(f"{path.name} is recorded for {length * 1e6:.1f} us after its origin, less "
+                                   f"than twice its settling time of {settle * 1e6:.1f} us")
+    return settle
+
+
 def startup(folder):
-    records = measure.read_wrdata(folder / "startup.txt", 2)
-    worst = []
-    for case, origin, stop in (("ramp", RAMP_END_S, ENABLE_LOW_S), ("enable", ENABLE_AT_S, None)):
-        times = []
-        for time, value in records:
-            inside = (time >= origin) & (time <= (stop if stop else time[-1]))
-            tail = value[inside][-value[inside].size // 4:]
-            times.append(measure.settle_time(time[inside], value[inside], threshold(tail), SETTLE_TOLERANCE, origin))
-        print_figure(f"settle_{case}_us", max(times) * 1e6)
-        worst.append(max(times))
-    print_figure("settle_us", max(worst) * 1e6)
+    """Settling of both rings after en rises again from a short low."""
+    print_figure("settle_us", settle_case(folder / "startup.txt", ENABLE_AT_S) * 1e6)
+
+
+def startup_ramp(folder):
+    """Settling of both rings after the supply ramp, with en following the supply."""
+    print_figure("settle_us", settle_case(folder / "startup_ramp.txt", RAMP_END_S) * 1e6)
 
 
 def convert(folder):
     """Code of one whole-circuit conversion against 128 mu from the rings of the same run.
 
-    The analog blocks run from the operating point, and mu is taken from
-    every settled period of the run. The counter's en rises at 1 us. The file
+    mu is taken from the span from done to the end of the run, which the
+    window must not hold and which must show 16 whole periods of each ring,
+    so a wrong settled state inside the window shows as an error. The file
     holds both ring outputs, the window gate, done, the code from its top bit
     down, the supply voltage and the supply current.
     """
@@ -192,17 +222,30 @@ def convert(folder):
     volts = float(np.median(records[16][1]))
     time, current = records[17]
 
-    mu = mu_from_rings(ring_t, ring_r, SKIP_S)
-
+    # window and done
+    # The window cannot open within the shortest settle, so edges before
+    # CONVERT_EARLIEST_S are the bridges' first step from unknown.
     opened = measure.edges(*window, volts / 2, rising=True)
     closed = measure.edges(*window, volts / 2, rising=False)
-    opened = opened[opened > CONVERT_ENABLE_S]
-    closed = closed[closed > CONVERT_ENABLE_S]
+    opened = opened[opened > CONVERT_EARLIEST_S]
+    closed = closed[closed > CONVERT_EARLIEST_S]
     if opened.size != 1 or closed.size != 1 or closed[0] <= opened[0]:
         raise measure.MeasureError(f"the window opened {opened.size} and closed {closed.size} times after en rose")
-    if done[1][-1] < volts / 2:
+    finished = measure.edges(*done, volts / 2, rising=True)
+    finished = finished[finished > CONVERT_EARLIEST_S]
+    if done[1][-1] < volts / 2 or finished.size == 0:
         raise measure.MeasureError("done is low at the end of the run, so the conversion never finished")
     code = sum(1 << (11 - index) for index, (_, value) in enumerate(bits) if value[-1] > volts / 2)
+
+    # mu after done
+    start, stop = finished[-1], ring_r[0][-1]
+    if start <= closed[0]:
+        raise measure.MeasureError(f"the span for mu from {start * 1e6:.3f} us overlaps the window, "
+                                   f"{opened[0] * 1e6:.3f} to {closed[0] * 1e6:.3f} us")
+    threshold = span_threshold(ring_r, start, stop)
+    f_t = measure.frequency(*ring_t, threshold, start, stop, CONVERT_SPAN_PERIODS)
+    f_r = measure.frequency(*ring_r, threshold, start, stop, CONVERT_SPAN_PERIODS)
+    mu = f_t / f_r / REFERENCE_SPLIT
     mu_window = mu_from_rings(ring_t, ring_r, opened[0], closed[0])
 
     inside = (time >= opened[0]) & (time <= closed[0])
@@ -210,6 +253,8 @@ def convert(folder):
 
     print_figure("code", code)
     print_figure("mu", mu)
+    print_figure("mu_span_start_us", start * 1e6)
+    print_figure("mu_span_periods", (stop - start) * f_r)
     print_figure("mu_window", mu_window)
     print_figure("code_error_lsb", abs(code - CONVERT_WINDOW * mu))
     print_figure("code_error_window_lsb", abs(code - CONVERT_WINDOW * mu_window))
@@ -218,7 +263,8 @@ def convert(folder):
 
 
 BENCHES = {"convert": convert, "trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop,
-           "core_loop": core_loop, "startup": startup, "pulling": pulling}
+           "core_loop": core_loop, "core_rate": core_rate, "startup": startup, "startup_ramp": startup_ramp,
+           "pulling": pulling}
 
 
 def main(argv=None):

@@ -9,20 +9,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "convert"
-LOG = OUT / "spec" / "convert" / "tt" / "run.log"
+RUNS = OUT / "spec" / "convert_product"
 POLL_S = 15
 
-# The run of 2026-12-24 took 435 s on one core with six other simulations
-# beside it. A busier machine can take several times as long.
-EXPECTED_S = 435
+# The product sequence at tt reached the window's opening, 52 us of its
+# 93 us, after about 20 minutes on one core with five other simulations beside
+# it (2026-12-24), so the whole run takes about 40 minutes on such a machine.
+EXPECTED_S = 2400
 
 
 def main():
-    command = ["signoff", "sim", "signoff/picket_therm.toml", "convert", "--corner", "tt",
-               "--out", str(OUT)]
+    command = ["signoff", "sim", "signoff/picket_therm.toml", "convert_product", "--corner", "tt",
+               "--at", "quick=0", "--out", str(OUT)]
     print(f"Whole-circuit conversion at tt, 128-cycle window, extracted core: about "
-          f"{EXPECTED_S // 60} minutes on one core. The window opens near 3.4 us and "
-          f"closes near 38 us of simulated time.", flush=True)
+          f"{EXPECTED_S // 60} minutes on one core. en rises at 0.2 us, the window opens "
+          f"near 52 us and closes near 87 us, and the run ends near 93 us of simulated time.",
+          flush=True)
     start = time.monotonic()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                text=True)
@@ -30,8 +32,9 @@ def main():
     while process.poll() is None:
         time.sleep(POLL_S)
         lines = []
-        if LOG.is_file():
-            lines = [line for line in LOG.read_text(errors="replace").splitlines()
+        logs = sorted(RUNS.glob("*/run.log"))
+        if logs:
+            lines = [line for line in logs[0].read_text(errors="replace").splitlines()
                      if line.startswith("progress:")]
         news = [line[len("progress:"):].strip() for line in lines[shown:]] or ["running"]
         for news_line in news:

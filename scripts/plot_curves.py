@@ -42,16 +42,15 @@ def ring_points(run, corner):
     """(temperature, ring, currents, rates, line) of the model bench's ring runs."""
     folder = Path(run) / "spec" / "model" / corner
     rows = {row.temperature: row for row in model.read_parameters(folder / "parameters.txt")}
-    at_27 = rows[27.0]
     points = []
     for temperature, row in rows.items():
-        work = folder / f"rings_{post.temperature_name(temperature)}"
-        rates = [model.frequencies(work / f"share_{index}.txt", model.SKIP_S)
-                 for index in range(len(model.SHARES))]
-        currents_t = [share * at_27.i_t for share in model.SHARES]
-        currents_r = [share * at_27.i_r / 2 for share in model.SHARES]
-        points.append((temperature, "T", currents_t, [rate[0] for rate in rates], (row.f0_t, row.k_t)))
-        points.append((temperature, "R", currents_r, [rate[1] for rate in rates], (row.f0_r, row.k_r)))
+        sources = [rows[source] for source in model.fit_temperatures(temperature)]
+        rates = [model.frequencies(folder / f"rings_{post.temperature_name(temperature)}_{index}" / "rings.txt",
+                                   model.RING_SKIP_S) for index in range(len(sources))]
+        points.append((temperature, "T", [source.i_t for source in sources], [rate[0] for rate in rates],
+                       (row.f0_t, row.k_t)))
+        points.append((temperature, "R", [source.i_r / 2 for source in sources], [rate[1] for rate in rates],
+                       (row.f0_r, row.k_r)))
     return points
 
 

@@ -48,5 +48,5 @@ def test_cosim_build_compiles(tmp_path):
     compile_rtl(tmp_path / "picket_counter_w7_bare.vvp", [RTL],
                 ["-Ppicket_counter.WINDOW_LOG2=7"])
     result = compile_rtl(tmp_path / "picket_counter_w7.vvp", [RTL, PROBE],
-                         ["-Ppicket_counter_probe.WINDOW_LOG2=7", "-Ppicket_counter_probe.SETTLE=16"])
+                         ["-Ppicket_counter_probe.WINDOW_LOG2=7", "-Ppicket_counter_probe.SETTLE_QUICK=16"])
     assert "warning" not in (result.stdout + result.stderr).lower()

@@ -125,6 +125,51 @@ def test_garbled_file_fails(tmp_path, capsys):
     assert "Error" in capsys.readouterr().out
 
 
+def write_short_pair(path, mu, periods, reference_period=250e-9):
+    """Ring outputs that stop a little after the given number of reference periods past the skip."""
+    stop = post.SKIP_S + (periods + 0.99) * reference_period
+    time, reference = wave(reference_period, stop=stop, points=8001)
+    _, signal = wave(reference_period / (2 * mu), stop=stop, points=8001)
+    np.savetxt(path, np.column_stack([time, signal, time, reference]))
+
+
+@pytest.mark.parametrize("periods, passes", [(post.UNTRIMMED_PERIODS, True), (post.UNTRIMMED_PERIODS - 1, False)])
+def test_untrimmed_span_count(tmp_path, capsys, periods, passes):
+    for temperature in post.UNTRIMMED_TEMPERATURES:
+        write_short_pair(tmp_path / f"mu_{temperature:g}.txt", mu_reading(temperature), periods)
+    assert post.main(["untrimmed", "--dir", str(tmp_path)]) == (0 if passes else 1)
+    output = capsys.readouterr().out
+    if passes:
+        assert "trimmed_error_c = " in output
+    else:
+        assert "fewer than" in output
+
+
+def test_trim_needs_sixteen_periods(tmp_path, capsys):
+    for temperature in post.TRIM_TEMPERATURES:
+        write_short_pair(tmp_path / f"mu_{temperature:g}.txt", mu_reading(temperature), post.PERIODS - 1)
+    assert post.main(["trim", "--dir", str(tmp_path)]) == 1
+    assert "fewer than" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.25])
+def test_core_rate_of_known_waves(tmp_path, capsys, ratio):
+    time, reference = wave(250e-9)
+    _, signal = wave(250e-9 / ratio)
+    np.savetxt(tmp_path / "rate.txt", np.column_stack([time, signal, time, reference]))
+    assert post.main(["core_rate", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["f_r_mhz"] == pytest.approx(4.0, rel=1e-4)
+    assert found["f_t_mhz"] == pytest.approx(4.0 * ratio, rel=1e-4)
+
+
+def test_core_rate_of_dead_ring_fails(tmp_path, capsys):
+    time, reference = wave(250e-9)
+    np.savetxt(tmp_path / "rate.txt", np.column_stack([time, np.full_like(time, 0.9), time, reference]))
+    assert post.main(["core_rate", "--dir", str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
+
+
 # ---------------------------------------------------------------------------
 # Whole-circuit conversion
 # ---------------------------------------------------------------------------

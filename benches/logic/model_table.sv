@@ -5,15 +5,17 @@
 
 module model_table;
 
-    localparam int ROWS = 3;
+    localparam int MAX_ROWS = 8;
+    localparam int MIN_ROWS = 3;
 
-    real temp_c [ROWS];
-    real f0_t   [ROWS];
-    real k_t    [ROWS];
-    real i_t    [ROWS];
-    real f0_r   [ROWS];
-    real k_r    [ROWS];
-    real i_r    [ROWS];
+    real temp_c [MAX_ROWS];
+    real f0_t   [MAX_ROWS];
+    real k_t    [MAX_ROWS];
+    real i_t    [MAX_ROWS];
+    real f0_r   [MAX_ROWS];
+    real k_r    [MAX_ROWS];
+    real i_r    [MAX_ROWS];
+    int  rows_read = 0;
 
     function automatic bit is_comment(input string line);
         byte character;
@@ -56,8 +58,8 @@ module model_table;
                              values[3], values[4], values[5], values[6], rest);
             if (fields != 7 || rest != "")
                 $fatal(1, "model_table: %s: not seven numbers: %s", path, line);
-            if (count == ROWS)
-                $fatal(1, "model_table: %s: more than %0d rows", path, ROWS);
+            if (count == MAX_ROWS)
+                $fatal(1, "model_table: %s: more than %0d rows", path, MAX_ROWS);
             temp_c[count] = values[0];
             f0_t[count]   = values[1];
             k_t[count]    = values[2];
@@ -69,12 +71,13 @@ module model_table;
         end
         $fclose(file);
 
-        if (count != ROWS)
-            $fatal(1, "model_table: %s: %0d rows, not %0d", path, count, ROWS);
+        if (count < MIN_ROWS)
+            $fatal(1, "model_table: %s: %0d rows, fewer than %0d", path, count, MIN_ROWS);
+        rows_read = count;
     endtask
 
     function automatic int find(input real temperature);
-        for (int row = 0; row < ROWS; row++)
+        for (int row = 0; row < rows_read; row++)
             if (temp_c[row] > temperature - 0.5 && temp_c[row] < temperature + 0.5)
                 return row;
         $fatal(1, "model_table: no row at %.1f C", temperature);

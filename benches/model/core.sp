@@ -7,7 +7,7 @@ picket-therm model bench, whole core
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.option method=gear reltol=1e-3 klu
+.option method=trap reltol=1e-3 klu
 
 * supply and enable
 vsupply vdd 0 {vdd}
@@ -34,15 +34,13 @@ xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+option temp=@TEMPERATURE@
 save ring_t ring_r vmeter_t#branch vmeter_r#branch
-foreach temperature @TEMPERATURES@
-  option temp=$temperature
-  tran 2n @STOP@
-  wrdata rings_{$temperature}.txt ring_t ring_r
-  meas tran i_t avg vmeter_t#branch from=@START@ to=@STOP@
-  meas tran i_r avg vmeter_r#branch from=@START@ to=@STOP@
-  echo "current_{$temperature} = $&i_t $&i_r"
-end
+@SPAN@
+wrdata @RECORD@ ring_t ring_r
+meas tran i_t avg vmeter_t#branch from=@START@
+meas tran i_r avg vmeter_r#branch from=@START@
+echo "currents = $&i_t $&i_r"
 .endc
 
 .end

@@ -1,13 +1,13 @@
 picket-therm model bench, rings on bench currents
 * ---------------------------------------------------------------------------
-* rings.sp   f(I) of both drawn rings at one temperature
+* rings.sp   rates of both drawn rings at one pair of currents
 * ---------------------------------------------------------------------------
 * A template for picket/model.py, which fills in the fields between @ signs.
 
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.option method=gear reltol=1e-3 klu
+.option method=trap reltol=1e-3 klu
 
 * supply and enable
 vsupply vdd 0 {vdd}
@@ -23,9 +23,9 @@ vsink  sink 0 1.2
 xcore  vdd 0 en ib1 ib2 e1 e2 ptat_amp ptat_gate ctat_amp ctat_gate ring_t ring_r
 +      sink sink ictl_t ictl_r             picket_core
 
-* ring currents, each a share of its 27 C value
-iring_t ictl_t 0 1u
-iring_r ictl_r 0 2u
+* ring currents
+iring_t ictl_t 0 @I_T@
+iring_r ictl_r 0 @I_R@
 
 * buffers and their loads
 xbuf_t  vdd 0 ring_t fout_t                level_buffer
@@ -39,7 +39,8 @@ xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 set num_threads=1
 option temp=@TEMPERATURE@
 save ring_t ring_r
-@RUNS@
+@SPAN@
+wrdata @RECORD@ ring_t ring_r
 .endc
 
 .end
