@@ -237,6 +237,19 @@ is from ``signoff sim signoff/picket_therm.toml supply --corner
 tt,ss_cold,ff_hot`` with the longer span. Rows that miss stay open in
 ``signoff/pending``.
 
+These figures predate the trapezoidal integration, the counted spans and the
+refitted reading curve of section 5. A clean-clone CI run of commit 9a6fba6
+on 2026-12-24 gave SIGNOFF PASS for ``picket_core.toml``, with the core's
+phase margin at 79.0 deg or more and the reference ring of the drawn core at
+3.71, 3.37 and 4.26 MHz at tt, ss_cold and ff_hot. Its sensor run gave an
+error after trim of 0.10, 2.31 and 1.27 C, a worst error before trim of
+5.99, 7.80 and 6.26 C, a worst error after trim over the mismatch seeds of
+1.76, 3.42 and 2.62 C, a supply shift of 0.12 C or less, loop phase margins
+of 79.0 deg or more, and start-up at ss_cold and -20 C of 39.52 us. Its
+three conversion runs, with the pulse clock then in the bench, passed the
+30-minute time-out, and the run was stopped before its other benches ended,
+so the table is not yet replaced.
+
 .. list-table::
    :header-rows: 1
    :widths: 32 8 8 8 8 6 14 16
@@ -483,7 +496,13 @@ the model bench's run at tt in the sign-off run of section 6.
 
 .. image:: ring_fi.png
 
-The table below gives the model's figures from the sign-off run of section 6.
+The table below gives the model's figures from the sign-off run of section 6,
+made with the earlier bench, which fitted and compared at -20, 27 and 85 C
+alone. The present bench (``signoff sim signoff/picket_therm.toml model
+--corner tt``, and likewise at ss_cold and ff_hot, 2026-12-24) agreed within
+0.117, 0.131 and 0.172 C at tt, ss_cold and ff_hot over all six
+temperatures, the unfitted 5 and 70 C included, with one code of 0.152,
+0.162 and 0.150 C.
 
 .. list-table::
    :header-rows: 1
@@ -651,7 +670,9 @@ about 1.7 times faster than the drawn one. Start-up is slowest at ss,
 -20 C and 1.98 V (37.3 us against the 40 us limit), set by the temperature
 ring's ictl node, whose bias devices hold about 14,300 um^2 of gate. At ss
 and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the slowest rate
-met, which sets the supply bench's span.
+met. Every frequency bench now counts its span in reference periods (design
+note 4.21), and ``make crossings`` also runs the trim bench, which has not
+yet been run at the crossings (``signoff/pending``).
 
 10. Run times
 =============

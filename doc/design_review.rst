@@ -197,8 +197,8 @@ are listed in ``signoff/pending``.
    * - L4
      - The conversion bench had an ideal clock and no enable sequence.
      - serious
-     - A pulse clock with real edges drives a kit buffer through 50 Ohm, and
-       at tt one en starts the analog top and the counter.
+     - Open, because the pulse clock and the product's sequence each pass the
+       run time-out, and make convert-transistors runs the sequence instead.
      - ``conversion_typical`` and ``conversion`` rows
    * - L5
      - The core's loop bench fed ideal bias currents and loaded the rings with
@@ -242,7 +242,7 @@ are listed in ``signoff/pending``.
    * - L11
      - The documents quoted several runs, one of them a failed sign-off.
      - moderate
-     - Every figure of the README and the datasheet comes from one run,
+     - Open until a whole CI run of the present benches gives every figure,
        named with its commit.
      - Datasheet, section 6
    * - L12
