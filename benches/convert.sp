@@ -23,13 +23,10 @@ vdig  vdig  0  {vdd}
 * Clock and enable
 * ---------------------------------------------------------------------------
 
-* The sign-off runs a digital clock, whose edges set no analog time steps.
-* A 10 MHz pulse with 1 ns edges through 50 Ohm into a kit buffer cut the
-* mean step to 1.1 to 1.5 ns, and every corner then passed the 30-minute
-* time-out in a full sign-off run (design note 4.18).
-vclk_rate  clk_rate  0  1
-aclk       clk_rate  d_clk  clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180)
+* 10 MHz with 1 ns edges through 50 Ohm
+vclk  clk_src  0       pulse(0 {vdd} 25n 1n 1n 49n 100n)
+rclk  clk_src  clk_in  50
+xclk  clk_in   0 0 vdig vdig  clk  sky130_fd_sc_hd__buf_2
 
 * en low for two clock cycles
 ven   en_src   0       pwl(0 0 200n 0 201n {vdd})
@@ -74,7 +71,7 @@ xbuf_r  fout_r  0 0 vdig vdig  fout_r_dig  sky130_fd_sc_hd__buf_2
 .model counter   d_cosim(simulation="ivlng"
 +                        sim_args=["$ROOT/build/rtl/picket_counter_w7.vvp"])
 
-abridge_in  [en fout_t_dig fout_r_dig quick 0]  [d_en d_fout_t d_fout_r d_quick d_zero]  to_logic
+abridge_in  [clk en fout_t_dig fout_r_dig quick 0]  [d_clk d_en d_fout_t d_fout_r d_quick d_zero]  to_logic
 
 acounter  [d_clk d_en d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_fout_t d_fout_r d_quick]
 +         [d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4

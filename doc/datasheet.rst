@@ -246,9 +246,8 @@ error after trim of 0.10, 2.31 and 1.27 C, a worst error before trim of
 5.99, 7.80 and 6.26 C, a worst error after trim over the mismatch seeds of
 1.76, 3.42 and 2.62 C, a supply shift of 0.12 C or less, loop phase margins
 of 79.0 deg or more, and start-up at ss_cold and -20 C of 39.52 us. Its
-three conversion runs, with the pulse clock then in the bench, passed the
-30-minute time-out, and the run was stopped before its other benches ended,
-so the table is not yet replaced.
+three conversion runs passed the 30-minute time-out, and the run was
+stopped before its other benches ended, so the table is not yet replaced.
 
 .. list-table::
    :header-rows: 1

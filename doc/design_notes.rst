@@ -589,7 +589,7 @@ reference periods after done. The clock's edges cut the mean step to 1.1 to
 loaded machine, and the product sequence at tt reached the opening of its
 window at 52 us after about 20 minutes, so it needs about 40 minutes in all.
 Setting xtrtol to 7 saved 12 % but sent time backwards in the Icarus shim at
-the window's opening, which voids the run. The sign-off therefore ran the
+the window's opening, which voids the run. The sign-off therefore runs the
 real clock with the analog top enabled from the operating point and a
 16-cycle settle at every corner, and ``make convert-transistors`` runs the
 product sequence at tt. Its run of 2026-12-24 took 2415 s on one core and
@@ -598,8 +598,11 @@ periods after done, and 138.9 uW.
 
 In the clean-clone CI run of commit 9a6fba6 all three conversion runs with
 the pulse clock passed the 30-minute time-out while eight runs shared the
-machine, so the bench went back to the digital clock, with the counted mu
-span after done kept.
+machine. The same deck with the digital clock in its place took 1227 s at
+ss_cold with two other runs beside it (``signoff sim signoff/picket_therm.toml
+convert --corner ss_cold``, code 55, 0.182 LSB), no less than the
+pulse clock's 1257 s, so the clock is not what makes the run long, and the
+pulse clock stays.
 
 4.19 Integration error of the 2 ns step
 ---------------------------------------

@@ -197,8 +197,9 @@ are listed in ``signoff/pending``.
    * - L4
      - The conversion bench had an ideal clock and no enable sequence.
      - serious
-     - Open, because the pulse clock and the product's sequence each pass the
-       run time-out, and make convert-transistors runs the sequence instead.
+     - A pulse clock drives a kit buffer through 50 Ohm at every corner. The
+       product's sequence passes the run time-out, so make convert-transistors
+       runs it.
      - ``conversion_typical`` and ``conversion`` rows
    * - L5
      - The core's loop bench fed ideal bias currents and loaded the rings with
