@@ -737,7 +737,12 @@ has the default of 30 minutes.
      - 8
      - ss_cold, -20 C
 
-The start-up run at tt and 85 C took 625 s, 35 % of its time-out, which
+The table predates the benches of commit 9a6fba6. In the clean-clone CI run
+of that commit, with eight runs sharing the machine, the three conversion
+runs passed their 30-minute time-out and the start-up runs took about 20
+minutes each, so runs over a third of the time-out remain, and
+``signoff/pending`` lists them under ``run_time_budget``. In the earlier run
+of the table, the start-up run at tt and 85 C took 625 s, 35 % of its time-out, which
 misses the third. The same run took 520 s in the CI run of commit 8b9e14c
 the same day and 528 s on 2026-12-23, so it sits at the budget's edge, and
 the row stays in ``signoff/pending``. The model command took 612 s, 23 % of

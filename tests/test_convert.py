@@ -50,10 +50,14 @@ def write_record(path, code, mu_after, mu_window=None, window=(60e-6, 92e-6), do
         opened, closed = window
         gate = np.where((time > opened) & (time < (closed if closed else np.inf)), 1.8, 0.0)
     finished = np.where(time > done_s, 1.8, 0.0) if done_s else np.zeros_like(time)
+    save_conversion(path, time, ring_t, ring_r, gate, finished, code, current_ua)
+
+
+def save_conversion(path, time, ring_t, ring_r, gate, finished, code, current_ua):
+    """wrdata file of the conversion bench: rings, window, done, code bits, supply and its current."""
     bits = [np.full_like(time, 1.8 if code >> (11 - index) & 1 else 0.0) for index in range(12)]
     supply = np.full_like(time, 1.8)
     current = np.where(gate > 0, -current_ua * 1e-6, -10e-6)
-
     columns = []
     for vector in (ring_t, ring_r, gate, finished, *bits, supply, current):
         columns += [time, vector]

@@ -9,6 +9,7 @@ import pytest
 
 from picket import post, reading
 from picket.reading import Curve
+from test_convert import save_conversion
 
 CURVE = Curve(c0=2050.0, slope=6.8, curvature=1e-5)
 
@@ -182,13 +183,7 @@ def write_conversion(path, mu, code, done=True, window=(60e-6, 92e-6), current_u
     ring_t = middle + half * np.sin(2 * math.pi * time * 2 * mu / 250e-9)
     gate = np.where((time > window[0]) & (time < window[1]), 1.8, 0.0) if window else np.zeros_like(time)
     finished = np.where(time > 95e-6, 1.8, 0.0) if done else np.zeros_like(time)
-    bits = [np.full_like(time, 1.8 if code >> (11 - index) & 1 else 0.0) for index in range(12)]
-    supply = np.full_like(time, 1.8)
-    current = np.where(gate > 0, -current_ua * 1e-6, -10e-6)
-    columns = []
-    for vector in (ring_t, ring_r, gate, finished, *bits, supply, current):
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns))
+    save_conversion(path, time, ring_t, ring_r, gate, finished, code, current_ua)
 
 
 def test_conversion_error_both_ways(tmp_path, capsys):

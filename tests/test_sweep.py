@@ -22,19 +22,15 @@ def test_part_deck_runs_its_own_temperatures_on_the_given_models():
     assert text.index("/run/header.spice") < text.index("sensor_top.inc")
 
 
-def test_deck_without_its_loop_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, message", [
+    ("title\n.include sensor.inc\n.control\ntran 2n 12u\n.endc\n.end\n", "temperature loops"),
+    ("title\n.control\nforeach temperature 27\nend\n.endc\n.end\n", "sensor.inc"),
+])
+def test_deck_without_its_loop_or_sensor_fails(tmp_path, monkeypatch, text, message):
     deck = tmp_path / "trim.sp"
-    deck.write_text("title\n.include sensor.inc\n.control\ntran 2n 12u\n.endc\n.end\n")
+    deck.write_text(text)
     monkeypatch.setattr(sweep, "DECK", deck)
-    with pytest.raises(sweep.SweepError, match="temperature loops"):
-        sweep.part_deck((27,), "h", "n", "s")
-
-
-def test_deck_without_the_sensor_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "trim.sp"
-    deck.write_text("title\n.control\nforeach temperature 27\nend\n.endc\n.end\n")
-    monkeypatch.setattr(sweep, "DECK", deck)
-    with pytest.raises(sweep.SweepError, match="sensor.inc"):
+    with pytest.raises(sweep.SweepError, match=message):
         sweep.part_deck((27,), "h", "n", "s")
 
 
