@@ -6,8 +6,6 @@ PYTHON   ?= python3
 NGSPICE  ?= ngspice
 IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl tables sizes test check convert convert-transistors model-parameters \
         model-sweep trim-search flow noise crossings pulling clean
@@ -59,11 +57,10 @@ $(PACKAGES): requirements.txt
 test: rtl $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-check: tables test gds
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+# The tests and the two sign-off runs go side by side, each with its share of
+# the cores, and each log is printed when its job ends.
+check: tables rtl gds $(PACKAGES)
+	$(PYTHON) scripts/check.py
 
 # ---------------------------------------------------------------------------
 # Conversions

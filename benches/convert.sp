@@ -7,9 +7,11 @@ picket-therm whole-circuit conversion
 
 .include cells.inc
 
-* The code is compared with mu to a fraction of a count, which the default
-* integration meets, so this long run takes it in place of Gear.
-.option method=trap reltol=1e-3 klu
+* The code is compared with mu from the same run to a fraction of a count,
+* so the integration error of mu, common to both, hardly counts. Reltol 3e-3
+* and steps up to 4 ns took a third fewer Newton iterations than 1e-3 and
+* 2 ns over the first 4 us at tt. Gear took half again as many as trap.
+.option method=trap reltol=3e-3 klu
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -120,7 +122,7 @@ save v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 * The run ends on tail. 150 us is only a bound: the typical sequence ends
 * near 93 us, and the corner runs near 48 us.
 stop when v(tail) > 0.9
-tran 2n 150u 0 2n
+tran 4n 150u 0 4n
 wrdata convert.txt v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)

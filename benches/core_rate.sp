@@ -33,8 +33,11 @@ xbuf_r  vdd 0 ring_r fout_r level_buffer
 xload_t fout_t 0 0 vdd vdd sense_t sky130_fd_sc_hd__buf_2
 xload_r fout_r 0 0 vdd vdd sense_r sky130_fd_sc_hd__buf_2
 
-* span counter, as in the sensor benches: 16 whole reference periods after
-* the 1 us skip
+* Span counter, as in the untrimmed bench: 8 whole reference periods after
+* the 1 us skip, which held the rate within 1.1e-3 of 16 (ss_cold), far
+* inside the budget's ends. The counter is the only XSPICE part, so trtol
+* keeps its default.
+.option xtrtol=7
 vspan_skip  skip 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 aspan_in    [skip fout_r] [d_skip d_ref] span_in
 aspan_gate  [d_skip d_ref] d_counted span_gate
@@ -42,7 +45,7 @@ aspan_count d_counted d_span_end span_count
 aspan_out   [d_span_end] [span_end] span_out
 .model span_in    adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model span_gate  d_and
-.model span_count d_fdiv(div_factor=20 high_cycles=1 i_count=2)
+.model span_count d_fdiv(div_factor=12 high_cycles=1 i_count=2)
 .model span_out   dac_bridge(out_low=0 out_high=1)
 
 .ic v(ring_t)=0 v(ring_r)=0

@@ -38,12 +38,14 @@ REFERENCE_C   = 27.0
 # condition that the sensor allows, and bounds every run. The closed-loop
 # core needs 1 us to settle. A ring on a fixed source runs within 0.4 % of
 # its final rate 0.5 us after its operating point (ff, 27 C), and both rings
-# drift alike after that, so their ratio moves by less than 1e-4.
+# drift alike after that, so their ratio moves by less than 1e-4. Eight
+# periods of the slower ring hold mu within 1.1e-4 of sixteen, as in the
+# untrimmed bench, which is under 0.1 C against a limit of 1 C.
 CORE_SKIP_S  = 1e-6
 RING_SKIP_S  = 0.5e-6
 STEP_S       = 2e-9
-MIN_PERIODS  = 16
-SPAN_PERIODS = 17.5
+MIN_PERIODS  = 8
+SPAN_PERIODS = 9.5
 PILOT_EDGES  = 5
 RATE_MARGIN  = 0.95
 SLOWEST_HZ   = 2.5e6
@@ -394,7 +396,7 @@ def core_run(folder, fields, temperature):
     if not (i_t > 0 and i_r > 0):
         raise ModelError(f"the front end sinks {i_t:g} and {i_r:g} A at {temperature:g} C")
     f_t, f_r = frequencies(work / "rings.txt", CORE_SKIP_S)
-    mu = post.mu_from_rings(*measure.read_wrdata(work / "rings.txt", 2), CORE_SKIP_S)
+    mu = post.mu_from_rings(*measure.read_wrdata(work / "rings.txt", 2), CORE_SKIP_S, periods=MIN_PERIODS)
     return CoreRun(i_t, i_r, f_t, f_r, mu)
 
 

@@ -174,8 +174,9 @@ def core_rate(folder):
     start = ring_r[0][0] + SKIP_S
     threshold_r = span_threshold(ring_r, start, ring_r[0][-1])
     threshold_t = span_threshold(ring_t, start, ring_t[0][-1])
-    print_figure("f_t_mhz", measure.frequency(*ring_t, threshold_t, start=start, min_periods=12) * 1e-6)
-    print_figure("f_r_mhz", measure.frequency(*ring_r, threshold_r, start=start) * 1e-6)
+    print_figure("f_t_mhz", measure.frequency(*ring_t, threshold_t, start=start, min_periods=6) * 1e-6)
+    print_figure("f_r_mhz", measure.frequency(*ring_r, threshold_r, start=start,
+                                              min_periods=UNTRIMMED_PERIODS) * 1e-6)
 
 
 def settle_case(path, origin):

@@ -235,7 +235,7 @@ def test_interpolation_needs_enough_distinct_rows_and_the_27c_row():
         model.interpolate([row for row in rows if row.temperature != 27.0], 40.0)
 
 
-def test_spans_hold_sixteen_periods_of_the_slowest_ring():
+def test_spans_hold_the_counted_periods_of_the_slowest_ring():
     # a counted span holds SPAN_PERIODS of the slower ring, and the longest
     # run and the pilot are set by the slowest ring that the sensor allows
     assert model.SPAN_PERIODS >= model.MIN_PERIODS + 1

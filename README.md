@@ -62,7 +62,7 @@ make convert TEMPERATURE=60 CORNER=ss_cold
 |---|---|
 | `make convert` | one conversion on the model (`TEMPERATURE` in C, `CORNER` = tt, ss_cold or ff_hot) |
 | `make test` | the Python tests alone, in about two minutes |
-| `make check` | the Python tests, the core's GDS, then `signoff run` on each configuration in `signoff/`; this is the command that CI runs |
+| `make check` | the core's GDS, then the Python tests and `signoff run` on each configuration in `signoff/`, side by side; this is the command that CI runs |
 | `make convert-transistors` | one conversion of the whole circuit on the extracted core at tt with a 128-cycle window and the product's clock, enable and 512-cycle settle, printing its progress as it goes (about 40 minutes on one core) |
 | `make model-sweep`, `make trim-search` | the model at 1 C steps from -20 to 85 C at each corner, and every trim code at 27 C, written to `doc/` |
 | `make model-parameters` | the model bench at the three corners, copied to `model/parameters/` |
