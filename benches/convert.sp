@@ -7,11 +7,10 @@ picket-therm whole-circuit conversion
 
 .include cells.inc
 
-* The code is compared with mu from the same run to a fraction of a count,
-* so the integration error of mu, common to both, hardly counts. Reltol 3e-3
-* and steps up to 4 ns took a third fewer Newton iterations than 1e-3 and
-* 2 ns over the first 4 us at tt. Gear took half again as many as trap.
-.option method=trap reltol=3e-3 klu
+* Reltol 3e-3 and steps up to 4 ns took a third fewer Newton iterations, but
+* steps rejected at the window's edges then sent time backwards in the Icarus
+* shim at ss_cold and ff_hot. Gear took half again as many iterations.
+.option method=trap reltol=1e-3 klu
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -122,7 +121,7 @@ save v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 * The run ends on tail. 150 us is only a bound: the typical sequence ends
 * near 93 us, and the corner runs near 48 us.
 stop when v(tail) > 0.9
-tran 4n 150u 0 4n
+tran 2n 150u 0 2n
 wrdata convert.txt v(xdut.ring_t) v(xdut.ring_r) v(window) v(done)
 +    v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
 +    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)

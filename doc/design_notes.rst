@@ -667,6 +667,44 @@ not catch it. The planted fault uses 4 x 4 um, which gives 2.32 MHz at
 ss_cold and 2.61 MHz at tt (``signoff sim signoff/picket_core.toml core_rate
 --corner ss_cold,tt`` on a patched copy).
 
+4.24 Run time of the sign-off
+-----------------------------
+
+The clean-clone CI run of 9a6fba6 passed its conversion runs' time-out and
+was stopped after 68 minutes of the sensor's sign-off. Eight copies of one
+untrimmed deck run side by side took 1.3 times as long each as four did, but
+that CI run had up to fourteen ngspice processes on eight cores, because the
+trim and model benches each start three. Most of the time went into Newton
+iterations, about five a time step with trap on the extracted core:
+
+- XSPICE cuts trtol to 1 wherever one of its parts is in the deck, and in the
+  sensor decks that part is only the span counter. With xtrtol at 7 a
+  temperature's run at tt and 27 C took 1906 time points in place of 2273
+  and gave mu within 1e-6 of a run at 0.5 ns and reltol 1e-5 (2.4e-6 at
+  ss_cold and -20 C).
+- A 3 ns step in the untrimmed bench leaves mu 9.5e-5 high at ss_cold and
+  -20 C (7e-6 at tt), about 0.06 C, and takes a temperature's run from 86 to
+  62 s. The trim and supply benches keep 2 ns.
+- Reltol 3e-3 and steps up to 4 ns cut the Newton iterations of the
+  conversion's first 4 us at tt from 23,666 to 13,995 (Gear took 35,998),
+  and the tt conversion took 568 s with up to nine runs beside it. In the
+  clean-clone CI run of fe185c9, though, the runs at ss_cold and ff_hot
+  rejected steps of 0.4 to 0.6 ns just after the counter's window opened or
+  closed, and the Icarus shim reported the time going backwards, which voids
+  the run. The conversion deck keeps reltol 1e-3 and 2 ns, under which none
+  of 16 runs has shown it.
+- Each ac run of the loop benches repeats the operating point. KLU and 20
+  points a decade took a run from 89 to 41 s and moved the margin by 0.01
+  deg.
+- The model bench and the core's rate bench count eight periods, as the
+  untrimmed bench does. A model corner took 220 s in place of 450 to 565 s,
+  with an agreement of 0.113 C at tt.
+
+``make check`` now runs the tests and both configurations side by side, the
+core's on 2 cores and the sensor's on 8. signoff starts the runs in the order of the rows, the
+locked ones first, so the trim and untrimmed runs start ahead of the longer
+conversion and start-up runs.
+
 5. Layout
 =========
 

@@ -12,12 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = ROOT / "build" / "check"
 
-# Cores of each job. The sensor's runs are the longest, and the two sign-off
-# runs together ask for the machine's eight cores, with the tests beside them.
+# Cores of each job. The sensor's sign-off takes all eight, because its
+# longest runs start last, and the core's is over in a quarter of an hour.
 JOBS = [
     ("test", [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"]),
     ("picket_core", ["signoff", "run", "signoff/picket_core.toml", "-j", "2"]),
-    ("picket_therm", ["signoff", "run", "signoff/picket_therm.toml", "-j", "6"]),
+    ("picket_therm", ["signoff", "run", "signoff/picket_therm.toml", "-j", "8"]),
 ]
 
 

@@ -4,6 +4,8 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import collections
+import re
 import sys
 from pathlib import Path
 
@@ -20,23 +22,38 @@ def runs(folder):
         yield relative[-2] if len(relative) > 1 else relative[0], "/".join(relative[-1:]), seconds
 
 
+def corner(point):
+    """Corner of a run folder's name, without its sample, temperature or parameter."""
+    return re.sub(r"_(sample|temp|quick|vdd)_.*$", "", point)
+
+
+def table(records):
+    """Rows of bench, run count, then the longest run at each corner, longest bench first."""
+    count = collections.Counter()
+    longest = collections.defaultdict(dict)
+    for bench, point, seconds in records:
+        count[bench] += 1
+        where = corner(point)
+        longest[bench][where] = max(longest[bench].get(where, 0.0), seconds)
+    corners = sorted({where for values in longest.values() for where in values})
+    rows = sorted(longest, key=lambda bench: -max(longest[bench].values()))
+    return corners, [(bench, count[bench], [longest[bench].get(where) for where in corners]) for bench in rows]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the longest run of each bench in a signoff output folder.")
+    parser = argparse.ArgumentParser(description="Print the longest run of each bench at each corner of signoff output folders.")
     parser.add_argument("folders", nargs="*", default=[str(ROOT / "build/signoff")])
     args = parser.parse_args(argv)
-    longest, total = {}, 0.0
-    for folder in args.folders:
-        for bench, point, seconds in runs(Path(folder)):
-            total += seconds
-            count, worst, where = longest.get(bench, (0, 0.0, ""))
-            longest[bench] = (count + 1, max(worst, seconds), point if seconds >= worst else where)
-    if not longest:
+    records = [record for folder in args.folders for record in runs(Path(folder))]
+    if not records:
         print("no run folders found")
         return 1
-    print(f"{'bench':20s} {'runs':>5s} {'longest s':>10s}  where")
-    for bench, (count, worst, where) in sorted(longest.items()):
-        print(f"{bench:20s} {count:5d} {worst:10.0f}  {where}")
-    print(f"sum of all runs: {total / 60:.1f} minutes")
+    corners, rows = table(records)
+    print(f"{'bench':20s} {'runs':>5s}" + "".join(f" {where:>10s}" for where in corners))
+    for bench, count, seconds in rows:
+        cells = "".join(f" {'-':>10s}" if value is None else f" {value:10.0f}" for value in seconds)
+        print(f"{bench:20s} {count:5d}{cells}")
+    print(f"sum of all runs: {sum(seconds for _, _, seconds in records) / 60:.1f} minutes")
     return 0
 
 

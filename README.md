@@ -48,7 +48,7 @@ The sensor rows below run on the extracted core, with the pnp pair, the bias and
 
 ## Set-up
 
-On a design machine with the tools listed under Tools, two commands are enough. `make convert` runs one conversion on the model, and `make test` passes the Python tests in about two minutes. Each installs the packages of `requirements.txt` with pip first, once, and records the install in `build/requirements.stamp`. CI runs `make check`, the whole sign-off, through `.ci/run`.
+On a design machine with the tools listed under Tools, two commands are enough. `make convert` runs one conversion on the model, and `make test` passes the Python tests in about five minutes. Each installs the packages of `requirements.txt` with pip first, once, and records the install in `build/requirements.stamp`. CI runs `make check`, the whole sign-off, through `.ci/run`.
 
 ## Use
 
@@ -61,7 +61,7 @@ make convert TEMPERATURE=60 CORNER=ss_cold
 | command | what it does |
 |---|---|
 | `make convert` | one conversion on the model (`TEMPERATURE` in C, `CORNER` = tt, ss_cold or ff_hot) |
-| `make test` | the Python tests alone, in about two minutes |
+| `make test` | the Python tests alone, in about five minutes |
 | `make check` | the core's GDS, then the Python tests and `signoff run` on each configuration in `signoff/`, side by side; this is the command that CI runs |
 | `make convert-transistors` | one conversion of the whole circuit on the extracted core at tt with a 128-cycle window and the product's clock, enable and 512-cycle settle, printing its progress as it goes (about 40 minutes on one core) |
 | `make model-sweep`, `make trim-search` | the model at 1 C steps from -20 to 85 C at each corner, and every trim code at 27 C, written to `doc/` |
