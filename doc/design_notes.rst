@@ -696,9 +696,13 @@ iterations, about five a time step with trap on the extracted core:
 - Each ac run of the loop benches repeats the operating point. KLU and 20
   points a decade took a run from 89 to 41 s and moved the margin by 0.01
   deg.
-- The model bench and the core's rate bench count eight periods, as the
-  untrimmed bench does. A model corner took 220 s in place of 450 to 565 s,
-  with an agreement of 0.113 C at tt.
+- The core's rate bench counts eight periods, as the untrimmed bench does,
+  which moved the rate by 1.1e-3 at most. The model bench did the same in
+  the CI run of fe185c9, which took a corner from 450 to 565 s down to 255 to
+  334 s, but its agreement at the unfitted temperatures fell from 0.13 to
+  0.36 C (ss_cold, 5 C) and 0.31 C (ff_hot, 70 C). Each ring's K comes from
+  two runs only about 10 % apart in current, so the rate error of a short
+  span is magnified, and the model bench keeps sixteen periods.
 
 ``make check`` now runs the tests and both configurations side by side, the
 core's on 2 cores and the sensor's on 8. signoff starts the runs in the order of the rows, the

@@ -39,13 +39,14 @@ REFERENCE_C   = 27.0
 # core needs 1 us to settle. A ring on a fixed source runs within 0.4 % of
 # its final rate 0.5 us after its operating point (ff, 27 C), and both rings
 # drift alike after that, so their ratio moves by less than 1e-4. Eight
-# periods of the slower ring hold mu within 1.1e-4 of sixteen, as in the
-# untrimmed bench, which is under 0.1 C against a limit of 1 C.
+# periods in place of sixteen took a corner from about 500 to 300 s, but each
+# ring's K then comes from two short spans only 10 % apart in current, and
+# the agreement at the unfitted temperatures fell from 0.13 to 0.36 C.
 CORE_SKIP_S  = 1e-6
 RING_SKIP_S  = 0.5e-6
 STEP_S       = 2e-9
-MIN_PERIODS  = 8
-SPAN_PERIODS = 9.5
+MIN_PERIODS  = 16
+SPAN_PERIODS = 17.5
 PILOT_EDGES  = 5
 RATE_MARGIN  = 0.95
 SLOWEST_HZ   = 2.5e6
