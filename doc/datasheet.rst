@@ -228,26 +228,12 @@ rows at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 The last column says what each row simulates. Extracted rows run the
 extracted core with the pnp pair, the bias and the level buffers from their
-schematics. The figures are from ``signoff run signoff/picket_therm.toml``
-on 2026-12-24 (SIGNOFF FAIL, see below), and the last row from ``signoff
-run signoff/picket_core.toml`` on the same day (SIGNOFF PASS). The supply
-bench of that run held only 15 reference periods at ss_cold and 1.98 V and
-gave no value there, so its span was raised from 6.5 to 7.5 us, and its row
-is from ``signoff sim signoff/picket_therm.toml supply --corner
-tt,ss_cold,ff_hot`` with the longer span. Rows that miss stay open in
-``signoff/pending``.
-
-These figures predate the trapezoidal integration, the counted spans and the
-refitted reading curve of section 5. A clean-clone CI run of commit 9a6fba6
-on 2026-12-24 gave SIGNOFF PASS for ``picket_core.toml``, with the core's
-phase margin at 79.0 deg or more and the reference ring of the drawn core at
-3.71, 3.37 and 4.26 MHz at tt, ss_cold and ff_hot. Its sensor run gave an
-error after trim of 0.10, 2.31 and 1.27 C, a worst error before trim of
-5.99, 7.80 and 6.26 C, a worst error after trim over the mismatch seeds of
-1.76, 3.42 and 2.62 C, a supply shift of 0.12 C or less, loop phase margins
-of 79.0 deg or more, and start-up at ss_cold and -20 C of 39.52 us. Its
-three conversion runs passed the 30-minute time-out, and the run was
-stopped before its other benches ended, so the table is not yet replaced.
+schematics. Every figure of this datasheet and of the README, unless a
+paragraph names another command, is from one clean-clone CI run of commit
+ea05e83 on 2026-12-25 (``.ci/run``, 68 minutes). In that run ``signoff run
+signoff/picket_therm.toml`` ended SIGNOFF OPEN, with every failure listed in
+``signoff/pending``, and ``signoff run signoff/picket_core.toml`` ended
+SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -263,31 +249,31 @@ stopped before its other benches ended, so the table is not yet replaced.
      - Simulated
    * - Error after one-point trim at 27 C, -20 to 85 C
      - ±3.0
-     - 0.10
-     - 2.27
-     - 1.28
+     - 0.11
+     - 2.31
+     - 1.27
      - C
      - met
      - extracted
    * - Error before trim, 10 mismatch seeds a corner
      - ±15
-     - 6.01
-     - 7.84
-     - 6.32
+     - 6.05
+     - 7.86
+     - 6.23
      - C
      - met
      - extracted
-   * - Reading shift from 1.62 to 1.98 V at 27 C (see below)
+   * - Reading shift from 1.62 to 1.98 V at 27 C
      - 1.5
+     - 0.11
      - 0.13
      - 0.12
-     - 0.10
      - C
      - met
      - extracted
    * - Conversion with a 128-cycle window, code against 128 mu
      - ±1
-     - 0.40
+     - 0.41
      - 0.18
      - 0.04
      - LSB
@@ -311,43 +297,43 @@ stopped before its other benches ended, so the table is not yet replaced.
      - extracted
    * - Supply power during conversion, transistors only
      - 340
-     - 138.9
+     - 139.0
      - 
      - 
      - uW
-     - met at tt
+     - met
      - extracted
    * - Start-up from en, every current within 1 % (worst of -20 and 85 C)
      - 40
      - 30.8
-     - 39.2
-     - 22.7
+     - 39.5
+     - 22.9
      - us
      - met
      - extracted
-   * - Model agreement with the extracted transistors (worst of -20, 27, 85 C)
+   * - Model agreement with the extracted transistors (worst of -20, 5, 27, 55, 70, 85 C)
      - 1.0
-     - 0.08
-     - 0.88
+     - 0.12
      - 0.13
+     - 0.17
      - C
      - met
      - model and extracted
    * - Error after trim, stretch
      - ±1.5
-     - 0.10
-     - 2.27
-     - 1.28
+     - 0.11
+     - 2.31
+     - 1.27
      - C
-     - missed at ss_cold
+     - missed (stretch)
      - extracted
    * - Quantisation step, 4096 window, stretch
      - 0.15
      - 0.152
-     - 0.157
+     - 0.162
      - 0.150
      - C
-     - missed
+     - missed (stretch)
      - model
    * - Failures of the self-checking counter bench
      - 0
@@ -391,11 +377,19 @@ stopped before its other benches ended, so the table is not yet replaced.
      - flow
    * - Error after trim for each of 10 mismatch seeds
      - ±3.0
-     - 1.86
-     - 3.37
-     - 2.62
+     - 1.66
+     - 3.50
+     - 2.47
      - C
-     - missed at ss_cold
+     - open
+     - extracted
+   * - Start-up from a 20 us supply ramp with en following, at -20 C
+     - 40
+     - 24.7
+     - 34.8
+     - 16.8
+     - us
+     - met
      - extracted
    * - N_T:N_R copy ratio change over ictl and supply
      - 0.2
@@ -423,9 +417,9 @@ stopped before its other benches ended, so the table is not yet replaced.
      - schematic
    * - Front-end current ratio change, 1.62 to 1.98 V
      - 5e-4
-     - 8.3e-5
-     - 9.3e-5
-     - 1.2e-4
+     - 8.3e-05
+     - 9.3e-05
+     - 0.00012
      - 
      - met
      - schematic
@@ -435,21 +429,30 @@ stopped before its other benches ended, so the table is not yet replaced.
      - 0.060
      - 0.008
      - 
-     - missed
+     - open
      - schematic ring
    * - Phase margin of the worse loop, extracted core alone
      - ≥ 55
-     - 80.7
-     - 81.9
-     - 79.8
+     - 80.4
+     - 82.0
+     - 79.0
      - deg
+     - met
+     - extracted
+   * - Reference ring rate of the drawn core, loops closed
+     - 2.8 to 6
+     - 3.71
+     - 3.37
+     - 4.26
+     - MHz
      - met
      - extracted
 
 The analog power is 98.4 uW at ss_cold and 204.5 uW at ff_hot in the same
-conversion bench. The logic, the model and the flow rows do not depend on
-the sensor's corner and run once. Both planted faults of this
-configuration were caught in the same run (section 11). The split diode fault has since moved to LVS of the drawn core, which finds it in seconds, and its catch there has not yet been run.
+conversion bench, where the codes were 64, 55 and 77 at tt, ss_cold and
+ff_hot. The logic, the model and the flow rows do not depend on the sensor's
+corner and run once. The planted faults of both configurations were caught
+in the same run (section 11).
 
 The two plots below are drawn by ``scripts/plot_curves.py`` from the trim
 bench of the same run.
@@ -483,7 +486,7 @@ Between the fitted temperatures each ring's rate at the 27 C current, its K
 and both currents follow the Lagrange polynomial through the four rows,
 which ``picket/model.py`` writes out with its equations. Every run stops on a
 count of 16 periods of the slower ring, timed by a pilot over its first
-edges, and three runs go at once.
+edges, and two runs go at once.
 
 It then runs one 4096-cycle conversion on the model at each of the six
 temperatures and compares the model's reading with the reading of the
@@ -496,12 +499,7 @@ the model bench's run at tt in the sign-off run of section 6.
 .. image:: ring_fi.png
 
 The table below gives the model's figures from the sign-off run of section 6,
-made with the earlier bench, which fitted and compared at -20, 27 and 85 C
-alone. The present bench (``signoff sim signoff/picket_therm.toml model
---corner tt``, and likewise at ss_cold and ff_hot, 2026-12-24) agreed within
-0.117, 0.131 and 0.172 C at tt, ss_cold and ff_hot over all six
-temperatures, the unfitted 5 and 70 C included, with one code of 0.152,
-0.162 and 0.150 C.
+in which every corner's model bench took 622 to 727 s.
 
 .. list-table::
    :header-rows: 1
@@ -518,28 +516,29 @@ temperatures, the unfitted 5 and 70 C included, with one code of 0.152,
      - 2.066, 2.028, 1.964
      - 1.838, 1.804, 1.746
      - 2.393, 2.349, 2.275
-   * - f0/f of the temperature ring at -20, 27, 85 C
-     - 0.021, 0.017, 0.003
-     - 0.051, 0.044, 0.030
-     - 0.011, 0.003, 0.004
-   * - Model minus transistors at -20, 27, 85 C (C)
-     - -0.05, -0.06, 0.08
-     - -0.88, -0.06, 0.56
-     - -0.06, -0.00, 0.13
+   * - f0/f of the temperature ring at -20, 27, 55, 85 C
+     - 0.022, 0.020, 0.014, 0.003
+     - 0.079, 0.055, 0.046, 0.036
+     - 0.009, 0.003, 0.017, 0.003
+   * - Model minus transistors at -20, 5, 27, 55, 70, 85 C (C)
+     - -0.10, -0.01, -0.06, -0.12, 0.01, -0.03
+     - -0.01, -0.04, -0.01, -0.13, -0.10, -0.06
+     - -0.05, 0.10, -0.03, -0.10, -0.17, -0.04
    * - Model agreement, worst (limit 1.0 C)
-     - 0.08
-     - 0.88
+     - 0.12
      - 0.13
+     - 0.17
    * - One code with the 4096 window (stretch 0.15 C)
      - 0.152
-     - 0.157
+     - 0.162
      - 0.150
 
-The model agrees within 1 C at every corner. The largest difference is at
-ss_cold and -20 C, where the two rings run at 0.86 and 1.02 times the 27 C
-current and the rings' f(I) still bends a little between them (design
-notes 2.20 and 4.15). One code of the 4096 window spans 0.150 to 0.157 C
-between -20 and 85 C, so the quantisation stretch row misses.
+The model agrees within 0.2 C at every corner, and the unfitted 5 and 70 C
+agree as closely as the fitted temperatures. The largest difference is
+-0.17 C at ff_hot and 70 C, between the fitted 55 and 85 C, where the rings'
+rate at a fixed current bends upward. One code of the 4096 window spans
+0.150 to 0.162 C between -20 and 85 C, so the quantisation stretch row
+misses.
 
 The runs below are too long for CI and run on the model. ``make
 model-sweep`` converts at 1 C steps from -20 to 85 C at each corner with a
@@ -554,7 +553,7 @@ errors after trim are -0.25 C at tt (67 C), -2.38 C at ss_cold (84 C) and
 8. Power, energy and noise
 ==========================
 
-The transistors draw 138.9 uW at tt during a conversion (the power row of
+The transistors draw 139.0 uW at tt during a conversion (the power row of
 section 6). d_cosim draws no current, so the counter's share comes from the
 flow (``make flow``, 2026-12-24). OpenROAD's power report on the routed
 counter with the typical Liberty (tt, 1.8 V, 25 C), its extracted
@@ -670,88 +669,181 @@ about 1.7 times faster than the drawn one. Start-up is slowest at ss,
 ring's ictl node, whose bias devices hold about 14,300 um^2 of gate. At ss
 and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the slowest rate
 met. Every frequency bench now counts its span in reference periods (design
-note 4.21), and ``make crossings`` also runs the trim bench, which has not
-yet been run at the crossings (``signoff/pending``).
+note 4.21).
+
+The trim bench ran at every crossing on the extracted core on 2026-12-25
+(``python3 scripts/crossings.py --jobs 3 trim``, commit ea05e83). The table
+below gives its error after the 27 C trim at the hot end and its worst over
+-20 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - -20 C (C)
+     - 55 C (C)
+     - 70 C (C)
+     - 85 C (C)
+     - Worst (C)
+   * - ss, 1.98 V, -20 C, R and C high
+     - -0.21
+     - -0.28
+     - -0.35
+     - -0.34
+     - 0.35
+   * - ff, 1.62 V, 85 C, R and C low
+     - 0.33
+     - -0.26
+     - -0.84
+     - -2.29
+     - 2.29
+   * - ff, 1.98 V, 85 C, R and C high
+     - -0.54
+     - 0.61
+     - 1.27
+     - 1.47
+     - 1.47
+   * - ss, 1.62 V, -20 C, R and C low
+     - 2.89
+     - -1.47
+     - -2.19
+     - -2.95
+     - 2.95
+   * - sf, 1.8 V, 27 C
+     - 0.37
+     - -0.25
+     - -0.50
+     - -0.73
+     - 0.73
+   * - fs, 1.8 V, 27 C
+     - -0.09
+     - -0.55
+     - -1.76
+     - -3.28
+     - 3.28
+
+At fs the error stays flat to 40 C and then falls fast to -3.28 C at 85 C,
+past the 3.0 C of the trim row, and ff at 1.62 V bends the same way. Both
+have fast NMOS at the hot end, and the case is listed in
+``signoff/pending`` (``trim_crossings``). The ss crossing with the passives
+low comes within 0.05 C of the limit.
 
 10. Run times
 =============
 
-Every simulation run of the sign-off should stay under a third of its
-time-out on one core, so that a slower machine still passes. The table
-below gives the longest run of each bench in ``.ci/run`` on a clean clone
-of commit 4d874f7 on 2026-12-24, with nothing else running, from
-``scripts/run_times.py``, which reads the run folders' file times, and for
-the model bench from its own folders. The model bench is one command of
-four ngspice runs in series with a 45-minute time-out, and every other run
-has the default of 30 minutes.
+Every simulation run of the sign-off should stay under a quarter of its
+time-out, so that a machine three times slower still passes. The table
+below gives the longest run of each bench at each corner in the clean-clone
+CI run of section 6, with the planted faults' reruns included, from
+``scripts/run_times.py``, which reads the run folders' file times. The
+sensor's configuration ran on 8 cores beside the core's on 2 and the tests,
+so up to fourteen ngspice runs shared the eight cores. The model bench has a
+45-minute time-out and every other run the default of 30 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest run (s)
-     - Where
-   * - startup
-     - 6
-     - 625
-     - tt, 85 C
-   * - model
-     - 3
-     - 612
-     - tt
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
    * - convert
      - 3
-     - 539
-     - ff_hot
-   * - trim
+     - 1618
+     - 1466
+     - 1732
+   * - startup
      - 6
-     - 493
-     - ss_cold
+     - 900
+     - 847
+     - 1173
+   * - startup_ramp
+     - 3
+     - 856
+     - 705
+     - 978
+   * - model
+     - 3
+     - 622
+     - 727
+     - 662
+   * - trim
+     - 3
+     - 615
+     - 673
+     - 647
    * - untrimmed
      - 30
-     - 189
-     - ff_hot, sample 8
+     - 386
+     - 227
+     - 219
+   * - flow
+     - 1
+     - 347
+     - 
+     - 
    * - copy_ratio
      - 3
-     - 139
-     - ss_cold
+     - 294
+     - 313
+     - 275
    * - supply
      - 3
-     - 132
-     - tt
+     - 214
+     - 209
+     - 193
    * - vco_fi
      - 3
-     - 98
-     - ff_hot
-   * - loop
-     - 9
-     - 29
-     - ss_cold, -20 C
+     - 175
+     - 198
+     - 199
+   * - core_rate
+     - 6
+     - 192
+     - 192
+     - 80
    * - core_loop
      - 18
-     - 27
-     - tt, 85 C
-   * - front_end_supply, follower_margin
+     - 142
+     - 142
+     - 126
+   * - logic
+     - 2
+     - 90
+     - 
+     - 
+   * - loop
+     - 9
+     - 56
+     - 66
+     - 46
+   * - front_end_supply
+     - 9
+     - 23
+     - 26
+     - 22
+   * - follower_margin
+     - 3
      - 12
+     - 11
      - 8
-     - ss_cold, -20 C
+   * - reset
+     - 1
+     - 4
+     - 
+     - 
 
-The table predates the benches of commit 9a6fba6. In the clean-clone CI run
-of that commit, with eight runs sharing the machine, the three conversion
-runs passed their 30-minute time-out and the start-up runs took about 20
-minutes each, so runs over a third of the time-out remain, and
-``signoff/pending`` lists them under ``run_time_budget``. In the earlier run
-of the table, the start-up run at tt and 85 C took 625 s, 35 % of its time-out, which
-misses the third. The same run took 520 s in the CI run of commit 8b9e14c
-the same day and 528 s on 2026-12-23, so it sits at the budget's edge, and
-the row stays in ``signoff/pending``. The model command took 612 s, 23 % of
-its own time-out. The trim runs include the three of the planted split
-fault. The flow took 126 s and the logic bench 23 s. The whole CI run took
-46.2 minutes and 266 CPU-minutes on eight cores, over the 30 minutes that the
-specification aims at, and this too is listed in ``signoff/pending``. The pulling
-run takes 46 minutes or more on one core, past the budget, so CI never
-makes it and its bench carries a 120-minute time-out of its own.
+The whole CI run took 68 minutes and 456 CPU-minutes, against the 30
+minutes that the specification aims at. The conversion runs took up to
+1732 s, 96 % of their time-out, and the start-up, ramp, model and trim runs
+passed a quarter of theirs too. ``make check`` now gives the two
+configurations 6 and 2 cores, and the model bench two ngspice runs at once,
+which leaves the figures as they are but has not yet been timed in a whole
+CI run. Both the aim and the quarter stay in ``signoff/pending`` under
+``run_time_budget``, with the reasons in design note 4.24. The pulling run
+takes 46 minutes or more on one core, so CI never makes it and its bench
+carries a 120-minute time-out of its own.
 
 11. Verification status
 =======================

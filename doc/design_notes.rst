@@ -704,8 +704,12 @@ iterations, about five a time step with trap on the extracted core:
   two runs only about 10 % apart in current, so the rate error of a short
   span is magnified, and the model bench keeps sixteen periods.
 
-``make check`` now runs the tests and both configurations side by side, the
-core's on 2 cores and the sensor's on 8. signoff starts the runs in the order of the rows, the
+``make check`` now runs the tests and both configurations side by side.
+With the sensor's on 8 cores and the core's on 2, up to fourteen ngspice
+runs shared the machine in the CI run of ea05e83, which took 68 minutes, and
+the conversion run at ff_hot took 1732 s of its 30-minute time-out. The two
+configurations now ask for 6 and 2 cores, and the model bench runs two
+ngspice runs at once in place of three. signoff starts the runs in the order of the rows, the
 locked ones first, so the trim and untrimmed runs start ahead of the longer
 conversion and start-up runs.
 

@@ -243,8 +243,8 @@ are listed in ``signoff/pending``.
    * - L11
      - The documents quoted several runs, one of them a failed sign-off.
      - moderate
-     - Open until a whole CI run of the present benches gives every figure,
-       named with its commit.
+     - Every figure of the README and the datasheet comes from one named CI
+       run, with its commit and verdicts.
      - Datasheet, section 6
    * - L12
      - The flow claimed an equivalence check with no command, and the logic
@@ -279,4 +279,11 @@ are listed in ``signoff/pending``.
      - The run-time row measured CI against 45 minutes.
      - minor
      - The row measures against the specification's 30 minutes.
+     - ``run_time_budget`` in ``signoff/pending``; datasheet, section 10
+   * - L18
+     - CI ran past its aim of 30 minutes, and runs came near or past their
+       time-out.
+     - serious
+     - Steps and spans were cut where the figures allow and both
+       configurations run side by side, but the aim is still missed.
      - ``run_time_budget`` in ``signoff/pending``; datasheet, section 10

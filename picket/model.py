@@ -51,8 +51,9 @@ PILOT_EDGES  = 5
 RATE_MARGIN  = 0.95
 SLOWEST_HZ   = 2.5e6
 
-# ngspice runs at once, one thread each
-WORKERS = 3
+# ngspice runs at once, one thread each. Under signoff the three corners
+# run side by side, so three apiece crowded the conversion runs.
+WORKERS = 2
 
 # parameter rows
 MIN_ROWS      = 3

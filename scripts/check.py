@@ -12,12 +12,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = ROOT / "build" / "check"
 
-# Cores of each job. The sensor's sign-off takes all eight, because its
-# longest runs start last, and the core's is over in a quarter of an hour.
+# Cores of each job. With the sensor's sign-off on eight cores beside the
+# core's, fourteen ngspice runs shared the machine and a conversion run took
+# 1732 s of its 30-minute time-out, so the two ask for eight cores together.
 JOBS = [
     ("test", [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"]),
     ("picket_core", ["signoff", "run", "signoff/picket_core.toml", "-j", "2"]),
-    ("picket_therm", ["signoff", "run", "signoff/picket_therm.toml", "-j", "8"]),
+    ("picket_therm", ["signoff", "run", "signoff/picket_therm.toml", "-j", "6"]),
 ]
 
 
