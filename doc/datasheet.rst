@@ -215,10 +215,11 @@ ff_hot). The trim range of ±127 codes covers ±19 C of offset, against the
 7.8 C worst error before trim over mismatch. The error rows take the code as 4096 mu
 from the frequency benches and include the rounding of the trim. A
 product reading adds the quantisation of one code at the trim and one at
-the reading, about 0.3 C together. The benches integrate with the
-trapezoidal rule at a 2 ns step, which left mu 4.6e-5 from a run at 0.5 ns
-and reltol 1e-5 at ss_cold and -20 C (design note 4.19), about 0.03 C, and
-the rows carry that error.
+the reading, about 0.3 C together. The trim and supply benches integrate
+with the trapezoidal rule at a 2 ns step, which left mu 2.4e-6 from a run at
+0.5 ns and reltol 1e-5 at ss_cold and -20 C. The untrimmed bench uses a 3 ns
+step, which left 9.5e-5 there (7e-6 at tt), about 0.06 C, and its rows carry
+that error (design notes 4.19 and 4.24).
 
 6. Characteristics
 ==================

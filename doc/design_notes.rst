@@ -692,7 +692,7 @@ iterations, about five a time step with trap on the extracted core:
   rejected steps of 0.4 to 0.6 ns just after the counter's window opened or
   closed, and the Icarus shim reported the time going backwards, which voids
   the run. The conversion deck keeps reltol 1e-3 and 2 ns, under which none
-  of 16 runs has shown it.
+  of 19 runs has shown it.
 - Each ac run of the loop benches repeats the operating point. KLU and 20
   points a decade took a run from 89 to 41 s and moved the margin by 0.01
   deg.
@@ -709,9 +709,9 @@ With the sensor's on 8 cores and the core's on 2, up to fourteen ngspice
 runs shared the machine in the CI run of ea05e83, which took 68 minutes, and
 the conversion run at ff_hot took 1732 s of its 30-minute time-out. The two
 configurations now ask for 6 and 2 cores, and the model bench runs two
-ngspice runs at once in place of three. signoff starts the runs in the order of the rows, the
-locked ones first, so the trim and untrimmed runs start ahead of the longer
-conversion and start-up runs.
+ngspice runs at once in place of three. signoff starts the runs in the order
+of the rows, the locked ones first, so the trim and untrimmed runs start
+ahead of the longer conversion and start-up runs.
 
 5. Layout
 =========
