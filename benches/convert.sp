@@ -7,9 +7,8 @@ picket-therm whole-circuit conversion
 
 .include cells.inc
 
-* Reltol 3e-3 and steps up to 4 ns took a third fewer Newton iterations, but
-* steps rejected at the window's edges then sent time backwards in the Icarus
-* shim at ss_cold and ff_hot. Gear took half again as many iterations.
+* Looser steps send time backwards in the Icarus shim when a step is
+* rejected at the window's edges (design note 4.24), so reltol stays 1e-3.
 .option method=trap reltol=1e-3 klu
 
 * ---------------------------------------------------------------------------

@@ -38,10 +38,9 @@ REFERENCE_C   = 27.0
 # condition that the sensor allows, and bounds every run. The closed-loop
 # core needs 1 us to settle. A ring on a fixed source runs within 0.4 % of
 # its final rate 0.5 us after its operating point (ff, 27 C), and both rings
-# drift alike after that, so their ratio moves by less than 1e-4. Eight
-# periods in place of sixteen took a corner from about 500 to 300 s, but each
-# ring's K then comes from two short spans only 10 % apart in current, and
-# the agreement at the unfitted temperatures fell from 0.13 to 0.36 C.
+# drift alike after that, so their ratio moves by less than 1e-4. K comes
+# from two runs about 10 % apart in current, so spans stay at 16 periods
+# (design note 4.24).
 CORE_SKIP_S  = 1e-6
 RING_SKIP_S  = 0.5e-6
 STEP_S       = 2e-9
