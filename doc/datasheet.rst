@@ -844,8 +844,8 @@ which leaves the figures as they are. The clean-clone CI run of acb1c28 on
 2026-12-25 with that split took 73 minutes (SIGNOFF PASS for the core,
 SIGNOFF OPEN for the sensor), with conversion runs of 1349 to 1464 s, 81 %
 of their time-out, start-up up to 1087 s and the model bench up to 704 s.
-No run of either CI run stayed under a third of its time-out for the
-conversion, start-up, ramp and model benches. Both the aim and the quarter stay in ``signoff/pending`` under
+In both CI runs the conversion, start-up, ramp and model runs took more
+than a third of their time-outs. Both the aim and the quarter stay in ``signoff/pending`` under
 ``run_time_budget``, with the reasons in design note 4.24. The pulling run
 takes 46 minutes or more on one core, so CI never makes it and its bench
 carries a 120-minute time-out of its own.
