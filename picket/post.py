@@ -203,6 +203,11 @@ def startup(folder):
     print_figure("settle_us", settle_case(folder / "startup.txt", ENABLE_AT_S) * 1e6)
 
 
+def startup_enable(folder):
+    """Settling of both rings after en rises from an operating point with en low."""
+    print_figure("settle_us", settle_case(folder / "startup_enable.txt", ENABLE_AT_S) * 1e6)
+
+
 def startup_ramp(folder):
     """Settling of both rings after the supply ramp, with en following the supply."""
     print_figure("settle_us", settle_case(folder / "startup_ramp.txt", RAMP_END_S) * 1e6)
@@ -264,8 +269,8 @@ def convert(folder):
 
 
 BENCHES = {"convert": convert, "trim": trim, "untrimmed": untrimmed, "supply": supply, "loop": loop,
-           "core_loop": core_loop, "core_rate": core_rate, "startup": startup, "startup_ramp": startup_ramp,
-           "pulling": pulling}
+           "core_loop": core_loop, "core_rate": core_rate, "startup": startup,
+           "startup_enable": startup_enable, "startup_ramp": startup_ramp, "pulling": pulling}
 
 
 def main(argv=None):

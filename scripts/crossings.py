@@ -23,7 +23,7 @@ CROSSINGS = [
     ("fs_room",             "fs", 1.80,  27, None),
 ]
 
-BENCHES = ["pnp_pair", "copy_ratio", "follower_margin", "front_end_supply", "vco_fi", "loop", "supply", "startup",
+BENCHES = ["pnp_pair", "copy_ratio", "follower_margin", "front_end_supply", "vco_fi", "loop", "supply", "startup_enable",
            "trim"]
 
 # The supply row is specified at 27 C, so its bench runs there at every crossing.

@@ -40,6 +40,7 @@ def ring(time, final_period, origin, settle_s, running_before, wobble=0.0):
 
 CASES = {
     "startup": ("startup.txt", post.ENABLE_AT_S, lambda time: time < post.ENABLE_LOW_S),
+    "startup_enable": ("startup_enable.txt", post.ENABLE_AT_S, lambda time: np.zeros(time.shape, bool)),
     "startup_ramp": ("startup_ramp.txt", post.RAMP_END_S, lambda time: time >= post.RAMP_END_S - 5e-6),
 }
 
@@ -68,7 +69,7 @@ def run(path, capsys, bench):
 # Settled records
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench, settle", [("startup", 30e-6), ("startup_ramp", 12e-6)])
+@pytest.mark.parametrize("bench, settle", [("startup", 30e-6), ("startup_enable", 18e-6), ("startup_ramp", 12e-6)])
 def test_known_settling_times(tmp_path, capsys, bench, settle):
     write_record(tmp_path, bench, settle, settle)
     status, found, text = run(tmp_path, capsys, bench)
@@ -76,7 +77,7 @@ def test_known_settling_times(tmp_path, capsys, bench, settle):
     assert found["settle_us"] == pytest.approx(settle * 1e6, abs=0.6)
 
 
-@pytest.mark.parametrize("bench", ["startup", "startup_ramp"])
+@pytest.mark.parametrize("bench", ["startup", "startup_enable", "startup_ramp"])
 @pytest.mark.parametrize("later", ["t", "r"])
 def test_later_ring_sets_the_figure(tmp_path, capsys, bench, later):
     slow, fast = 36e-6, 15e-6
@@ -98,7 +99,7 @@ def test_record_that_never_settles(tmp_path, capsys):
     assert "still move" in text
 
 
-@pytest.mark.parametrize("bench", ["startup", "startup_ramp"])
+@pytest.mark.parametrize("bench", ["startup", "startup_enable", "startup_ramp"])
 def test_record_shorter_than_twice_its_settling(tmp_path, capsys, bench):
     write_record(tmp_path, bench, 34e-6, 20e-6, span=60e-6)
     status, found, text = run(tmp_path, capsys, bench)
@@ -117,7 +118,7 @@ def test_last_line_cut_off(tmp_path, capsys):
     assert "settle_us" not in found
 
 
-@pytest.mark.parametrize("bench", ["startup", "startup_ramp"])
+@pytest.mark.parametrize("bench", ["startup", "startup_enable", "startup_ramp"])
 def test_missing_record(tmp_path, capsys, bench):
     status, found, text = run(tmp_path, capsys, bench)
     assert status == 1
