@@ -4,9 +4,9 @@ picket-therm start-up bench from power-up
 * ---------------------------------------------------------------------------
 * The operating point is solved with en low, as after power-up, so every
 * ictl node starts at vdd and every bias starts from off. en rises at 3 us,
-* and the record runs 90 us past that, twice the slowest settling and a
-* margin, because the post fails a record shorter than twice the settling
-* time it finds.
+* and the record runs 90 us past that, twice the 40 us limit and a margin,
+* because the post fails a record shorter than twice the settling time it
+* finds.
 
 .include cells.inc
 .param vdd=1.8

@@ -68,6 +68,18 @@ xhold3 n3   en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xhold4 n4   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold5 out  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ictl start-up
+* From power-up ictl starts at vdd, and I alone takes about 30 us to slew the
+* bias gates down by one Vsg. The injector pulls ictl down until the starver
+* copy outruns the weak pull-up, which then holds its gate near vss.
+xss   sense ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ starver unit, so it copies I
+xsk1  sense enb   sk1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ 0.08 to 0.28 uA over the corners, under a third of the coldest I
+xsk2  sk1   enb   sk2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xsk3  sk2   enb   sk3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xsk4  sk3   enb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xoff_s sense enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinj  ictl  sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 10 to 17 uA when on; long, so a few pA leak onto ictl once off
+
 * ictl diode
 xd1  ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=20 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ one bias unit, so the copies take 1.8 times what a W/L 12 diode gave them and the drawn reference runs near 3.7 MHz at tt
 

@@ -306,6 +306,7 @@ extracted core the enable case settles in 39.3 us at ss_cold and -20 C,
 30.7 us at tt and -20 C and 30.2 us at ss_cold and 85 C (``signoff sim
 signoff/picket_therm.toml startup --corner tt,ss_cold,ff_hot``, with the
 deck of note 4.11). The row is met, with 0.7 us to spare at ss_cold.
+Note 2.21 adds the pull on ictl.
 
 2.20 Fall that did not finish at ss_cold
 ---------------------------------------
@@ -326,6 +327,40 @@ extracted core within 0.08 C at tt, 0.88 C at ss_cold and 0.13 C at ff_hot
 tt,ss_cold,ff_hot``, 2026-12-24). The spans of the trim, untrimmed and
 model benches were raised from 6 to 6.5 us, so that the 5.5 us after the
 first microsecond hold 18 reference periods at 3.32 MHz.
+
+2.21 Start-up from power-up
+---------------------------
+
+The start-up bench starts the sensor from its operating point with en high
+and drops en for 2 us, so it measures a restart from a partly biased state.
+From power-up, with the operating point solved with en low, every ictl node
+starts at vdd and the bias, both loops and the rings start from off. That
+case settled in 41.2 us at ss_cold and -20 C on the extracted core, against
+the 40 us of the start-up row (``signoff sim signoff/picket_therm.toml
+startup_enable --corner ss_cold --at temp=-20``). The 0.8 uA PTAT copy
+alone slews the temperature ring's 14,300 um^2 of bias gate down by one Vsg:
+in the schematic run, ictl_t was still at 1.31 V 17 us after en, against
+0.95 V at the end, and the reference ring, on twice the current, settled in
+22 us.
+
+Each ring now has a start-up injector on ictl, built like the bias cell's.
+A copy of the starver unit on ngate pulls a sense node down against a weak
+PMOS stack of 0.08 to 0.28 uA, and while the copy carries less, an nfet of
+0.42/4 pulls ictl down with 10 to 17 uA. ngate lags ictl, so ictl overshoots
+below its final level (to 0.89 V at ss_cold and -20 C), from where the ictl
+diode recovers it within a few of its time constants. What remains is the
+PTAT loop's own start, whose gate line settles about 12 us after en. Once
+off, the injector's gate sits within 15 mV of vss, and it leaks under 4 pA
+onto ictl at ff and 85 C. A 1/2 injector overshot to 0.68 V and was no
+faster (19.1 us against 18.4 us at ss_cold and -20 C, schematic).
+
+On the extracted core at ss_cold and -20 C, the power-up case now settles in
+17.1 us, the restart in 16.5 us and the ramp case in 15.5 us (``signoff sim
+signoff/picket_therm.toml startup_enable``, ``startup`` and
+``startup_ramp``, 2026-12-25). The error after trim at tt is 0.10 C, and
+the worst error after trim over the 10 seeds at ss_cold is 3.53 C against
+3.50 C before (``trim --corner tt`` and ``untrimmed --corner ss_cold
+--samples 10``). Each ring half is 287 um wide, 3 um more than before.
 
 3. Counter
 ==========

@@ -39,6 +39,10 @@ SIZE = {
     "xcg":     (5,    5),
     "xh":      (1,    20,   1),   # xhb1 to xhb4 and xht1 to xht4
     "xch":     (4,    4),
+    # ictl start-up
+    "xss":     (14,   14,   1),
+    "xsk":     (0.55, 20,   1),   # xsk1 to xsk4
+    "xinj":    (0.42, 4,    1),
     # enable switches, xsw included
     "switch":  (0.42, 0.15, 1),
     # split diode (ictl_split)
@@ -241,7 +245,7 @@ def bias_rows(split):
                 for kind, rail, gate, drains in (
                     ("pfet_01v8", "vdd", "en",  ["enb", "ictl", "gh"]),
                     ("nfet_01v8", "vss", "en",  ["enb", "sa"]),
-                    ("nfet_01v8", "vss", "enb", ["ngate", "gn"]))
+                    ("nfet_01v8", "vss", "enb", ["ngate", "gn", "sense"]))
                 for drain in drains]
     if split:
         w_off, l_off, _ = finger("xoff")
@@ -257,8 +261,20 @@ def bias_rows(split):
         mos("pfet_01v8_lvt", w_h, l_h, ["su", "vdd", "sv"], ["gh", "gh"], "vdd"),
         mos("pfet_01v8_lvt", w_h, l_h, ["gh", "sv"], ["gh"], "sv"),
     ]
-    extras = [replica + switches, reference[:3], reference[3:]] + [[]] * rows
-    return [[diodes[0], starver_diode], [diodes[1]] + capacitors] + [
+    # ictl start-up
+    # The pull-up stack is split over three rows, which keeps every row
+    # inside the width of the stage band.
+    w_ss, l_ss, _ = finger("xss")
+    w_sk, l_sk, _ = finger("xsk")
+    w_inj, l_inj, _ = finger("xinj")
+    sense_copy = mos("nfet_01v8", w_ss, l_ss, ["vss", "sense"], ["ngate"], "vss")
+    pull_ups = [mos("pfet_01v8", w_sk, l_sk, [top, bottom], ["enb"], "vdd")
+                for top, bottom in (("sk1", "sense"), ("sk2", "sk1"), ("sk3", "sk2"), ("vdd", "sk3"))]
+    injector = mos("nfet_01v8", w_inj, l_inj, ["ictl", "vss"], ["sense"], "vss")
+
+    extras = [replica + switches + [injector] + pull_ups[:2], reference[:3] + pull_ups[2:3],
+              reference[3:] + pull_ups[3:]] + [[]] * rows
+    return [[diodes[0], starver_diode], [diodes[1]] + capacitors + [sense_copy]] + [
         [source] + extra for source, extra in zip(sources, extras)]
 
 
