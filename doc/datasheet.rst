@@ -55,7 +55,7 @@ and drive the rings on their own.
 .. image:: layout.png
 
 The picture above is drawn by ``scripts/plot_layout.py`` from the core's GDS,
-which ``layout/core.py`` writes (317 x 730 um, 0.232 mm^2).
+which ``layout/core.py`` writes (320 x 730 um, 0.234 mm^2).
 
 2. Pins
 =======
@@ -124,9 +124,10 @@ The sensor is specified over the conditions below.
 
 en must be held low for at least two clock cycles after vdd is valid,
 because it is the only reset of the counter. code and done read 0 while en is
-low. When en rises, the bias, both converters and both VCOs start, and the
-counter waits 512 clock cycles (51.2 us), longer than the 40 us that the
-start-up row allows. It then opens a window on a reference edge and closes
+low. When en rises, the bias, both converters and both VCOs start, and an
+injector in each VCO pulls its ictl node down from vdd until the ring
+carries current. The counter waits 512 clock cycles (51.2 us), longer than
+the 40 us that the start-up rows allow. It then opens a window on a reference edge and closes
 it exactly 4096 reference edges later. The temperature counter counts while
 a two-flop synchronised copy of the window is high, so both ends carry the
 same latency. The clock domain captures the count once the window has
@@ -212,7 +213,7 @@ trim-search`` ran every trim code at 27 C on the model at each corner
 untrimmed code plus the trim, and the code nearest C0 is reached at the
 trim that the formula above gives (0 at tt, 1 at ss_cold and -1 at
 ff_hot). The trim range of ±127 codes covers ±19 C of offset, against the
-7.8 C worst error before trim over mismatch. The error rows take the code as 4096 mu
+8.5 C worst error before trim over mismatch. The error rows take the code as 4096 mu
 from the frequency benches and include the rounding of the trim. A
 product reading adds the quantisation of one code at the trim and one at
 the reading, about 0.3 C together. The trim and supply benches integrate
@@ -231,7 +232,7 @@ The last column says what each row simulates. Extracted rows run the
 extracted core with the pnp pair, the bias and the level buffers from their
 schematics. Every figure of this datasheet and of the README, unless a
 paragraph names another command, is from one clean-clone CI run of commit
-ea05e83 on 2026-12-25 (``.ci/run``, 68 minutes). In that run ``signoff run
+1dae240 on 2026-12-25 (``.ci/run``, 85 minutes). In that run ``signoff run
 signoff/picket_therm.toml`` ended SIGNOFF OPEN, with every failure listed in
 ``signoff/pending``, and ``signoff run signoff/picket_core.toml`` ended
 SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
@@ -250,17 +251,17 @@ SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
      - Simulated
    * - Error after one-point trim at 27 C, -20 to 85 C
      - ±3.0
-     - 0.11
-     - 2.31
+     - 0.10
+     - 2.30
      - 1.27
      - C
      - met
      - extracted
    * - Error before trim, 10 mismatch seeds a corner
      - ±15
-     - 6.05
-     - 7.86
-     - 6.23
+     - 7.92
+     - 8.00
+     - 8.50
      - C
      - met
      - extracted
@@ -268,13 +269,13 @@ SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
      - 1.5
      - 0.11
      - 0.13
-     - 0.12
+     - 0.10
      - C
      - met
      - extracted
    * - Conversion with a 128-cycle window, code against 128 mu
      - ±1
-     - 0.41
+     - 0.40
      - 0.18
      - 0.04
      - LSB
@@ -298,32 +299,32 @@ SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
      - extracted
    * - Supply power during conversion, transistors only
      - 340
-     - 139.0
+     - 139.6
      - 
      - 
      - uW
      - met
      - extracted
-   * - Start-up from en, every current within 1 % (worst of -20 and 85 C)
+   * - Start-up from en after a 2 us low, every current within 1 % (worst of -20 and 85 C)
      - 40
-     - 30.8
-     - 39.5
-     - 22.9
+     - 17.7
+     - 19.4
+     - 16.5
      - us
      - met
      - extracted
    * - Model agreement with the extracted transistors (worst of -20, 5, 27, 55, 70, 85 C)
      - 1.0
      - 0.12
-     - 0.13
+     - 0.14
      - 0.17
      - C
      - met
      - model and extracted
    * - Error after trim, stretch
      - ±1.5
-     - 0.11
-     - 2.31
+     - 0.10
+     - 2.30
      - 1.27
      - C
      - missed (stretch)
@@ -378,17 +379,25 @@ SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
      - flow
    * - Error after trim for each of 10 mismatch seeds
      - ±3.0
-     - 1.66
-     - 3.50
-     - 2.47
+     - 1.20
+     - 3.53
+     - 3.08
      - C
      - open
      - extracted
+   * - Start-up from en after power-up, every current within 1 % (worst of -20 and 85 C)
+     - 40
+     - 18.3
+     - 20.1
+     - 17.1
+     - us
+     - met
+     - extracted
    * - Start-up from a 20 us supply ramp with en following, at -20 C
      - 40
-     - 24.7
-     - 34.8
-     - 16.8
+     - 13.0
+     - 15.5
+     - 11.7
      - us
      - met
      - extracted
@@ -449,7 +458,7 @@ SIGNOFF PASS. Rows that miss stay open in ``signoff/pending``.
      - met
      - extracted
 
-The analog power is 98.4 uW at ss_cold and 204.5 uW at ff_hot in the same
+The analog power is 98.7 uW at ss_cold and 205.6 uW at ff_hot in the same
 conversion bench, where the codes were 64, 55 and 77 at tt, ss_cold and
 ff_hot. The logic, the model and the flow rows do not depend on the sensor's
 corner and run once. The planted faults of both configurations were caught
@@ -500,7 +509,7 @@ the model bench's run at tt in the sign-off run of section 6.
 .. image:: ring_fi.png
 
 The table below gives the model's figures from the sign-off run of section 6,
-in which every corner's model bench took 622 to 727 s.
+in which every corner's model bench took 553 to 617 s.
 
 .. list-table::
    :header-rows: 1
@@ -519,15 +528,15 @@ in which every corner's model bench took 622 to 727 s.
      - 2.393, 2.349, 2.275
    * - f0/f of the temperature ring at -20, 27, 55, 85 C
      - 0.022, 0.020, 0.014, 0.003
-     - 0.079, 0.055, 0.046, 0.036
+     - 0.079, 0.055, 0.047, 0.036
      - 0.009, 0.003, 0.017, 0.003
    * - Model minus transistors at -20, 5, 27, 55, 70, 85 C (C)
-     - -0.10, -0.01, -0.06, -0.12, 0.01, -0.03
-     - -0.01, -0.04, -0.01, -0.13, -0.10, -0.06
+     - -0.11, -0.02, -0.06, -0.12, 0.01, -0.03
+     - -0.01, -0.05, -0.02, -0.14, -0.10, -0.07
      - -0.05, 0.10, -0.03, -0.10, -0.17, -0.04
    * - Model agreement, worst (limit 1.0 C)
      - 0.12
-     - 0.13
+     - 0.14
      - 0.17
    * - One code with the 4096 window (stretch 0.15 C)
      - 0.152
@@ -554,7 +563,7 @@ errors after trim are -0.25 C at tt (67 C), -2.38 C at ss_cold (84 C) and
 8. Power, energy and noise
 ==========================
 
-The transistors draw 139.0 uW at tt during a conversion (the power row of
+The transistors draw 139.6 uW at tt during a conversion (the power row of
 section 6). d_cosim draws no current, so the counter's share comes from the
 flow (``make flow``, 2026-12-24). OpenROAD's power report on the routed
 counter with the typical Liberty (tt, 1.8 V, 25 C), its extracted
@@ -583,12 +592,15 @@ Each block's shortest bench was run once at the crossings of the
 specification's ranges by ``make crossings`` (``scripts/crossings.py``, which
 runs ``signoff sim`` on a copy of the configuration with these corners
 alone). The front-end benches ran on 2026-12-23 and run their blocks'
-schematics, which have not changed since. The f(I), loop, supply and
-start-up benches were run again on 2026-12-24 with the stage of design note
-2.20 (``python3 scripts/crossings.py vco_fi loop supply startup``, and the
-supply bench once more with its 7.5 us span). The loop, supply and start-up
-benches run the extracted core, and the f(I) bench the schematic ring. The
-table gives the figures.
+schematics, which have not changed since. The f(I), loop and supply
+benches were run again on 2026-12-24 with the stage of design note 2.20
+(``python3 scripts/crossings.py vco_fi loop supply``, and the supply bench
+once more with its 7.5 us span), before the start-up injector of design
+note 2.21 was added. The start-up bench from power-up (``startup_enable``)
+ran on 2026-12-25 on the circuit of commit 1dae240 (``python3
+scripts/crossings.py --jobs 6 startup_enable``). The loop, supply and
+start-up benches run the extracted core, and the f(I) bench the schematic
+ring. The table gives the figures.
 
 The crossings are ss at -20 C and 1.98 V with the passives high, ff at 85 C
 and 1.62 V with the passives low, each extreme corner with its passives
@@ -606,7 +618,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - Schematic ring at 1 uA (MHz), worst f0/f
      - Phase margin PTAT, CTAT (deg)
      - Supply shift at 27 C (C)
-     - Start-up (us)
+     - Start-up from power-up (us)
    * - ss, 1.98 V, -20 C, R and C high
      - 0.001672
      - 0.031
@@ -615,7 +627,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - 5.02, 0.015
      - 83.0, 91.7
      - 0.12
-     - 37.3
+     - 12.0
    * - ff, 1.62 V, 85 C, R and C low
      - 0.001698
      - 0.019
@@ -624,7 +636,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - 6.99, 0.040
      - 79.2, 84.7
      - 0.10
-     - 21.9
+     - 17.6
    * - ff, 1.98 V, 85 C, R and C high
      - 0.001673
      - 0.020
@@ -633,7 +645,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - 5.28, 0.0093
      - 82.4, 89.2
      - 0.09
-     - 22.9
+     - 19.6
    * - ss, 1.62 V, -20 C, R and C low
      - 0.001697
      - 0.029
@@ -642,7 +654,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - 6.34, 0.065
      - 80.4, 87.5
      - 0.14
-     - 32.0
+     - 16.6
    * - sf, 1.8 V, 27 C
      - 0.001686
      - 0.023
@@ -651,7 +663,7 @@ as its row is, and every other bench at the crossing's own temperature.
      - 5.65, 0.033
      - 80.9, 89.1
      - 0.12
-     - 30.7
+     - 16.6
    * - fs, 1.8 V, 27 C
      - 0.001683
      - 0.025
@@ -660,22 +672,22 @@ as its row is, and every other bench at the crossing's own temperature.
      - 6.26, 0.057
      - 81.6, 88.6
      - 0.12
-     - 23.2
+     - 17.6
 
 Every block works at every crossing, and each figure meets the row or plan
 target that it belongs to, except f0/f, which misses its 0.001 there as at
-the sign-off corners. The schematic ring carries no wiring, so it runs
-about 1.7 times faster than the drawn one. Start-up is slowest at ss,
--20 C and 1.98 V (37.3 us against the 40 us limit), set by the temperature
-ring's ictl node, whose bias devices hold about 14,300 um^2 of gate. At ss
-and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the slowest rate
-met. Every frequency bench now counts its span in reference periods (design
-note 4.21).
+the sign-off corners. The schematic ring carries no wiring, so it runs about
+1.7 times faster than the drawn one. Start-up from power-up is slowest at
+ff, 85 C and 1.98 V with the passives high (19.6 us against the 40 us
+limit). At ss and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the
+slowest rate met. Every frequency bench now counts its span in reference
+periods (design note 4.21).
 
 The trim bench ran at every crossing on the extracted core on 2026-12-25
-(``python3 scripts/crossings.py --jobs 3 trim``, commit ea05e83). The table
-below gives its error after the 27 C trim at the hot end and its worst over
--20 to 85 C.
+(``python3 scripts/crossings.py --jobs 3 trim``, commit ea05e83), before the
+start-up injector, which moves mu by less than 4e-5 (design note 2.21). The
+table below gives its error after the 27 C trim at the hot end and its worst
+over -20 to 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -737,9 +749,9 @@ time-out, so that a machine three times slower still passes. The table
 below gives the longest run of each bench at each corner in the clean-clone
 CI run of section 6, with the planted faults' reruns included, from
 ``scripts/run_times.py``, which reads the run folders' file times. The
-sensor's configuration ran on 8 cores beside the core's on 2 and the tests,
-so up to fourteen ngspice runs shared the eight cores. The model bench has a
-45-minute time-out and every other run the default of 30 minutes.
+sensor's configuration ran on 6 cores beside the core's on 2 and the tests.
+The model bench has a 45-minute time-out and every other run the default of
+30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -751,101 +763,101 @@ so up to fourteen ngspice runs shared the eight cores. The model bench has a
      - ff_hot (s)
    * - convert
      - 3
-     - 1618
-     - 1466
-     - 1732
+     - 1358
+     - 1258
+     - 1239
    * - startup
      - 6
-     - 900
-     - 847
-     - 1173
-   * - startup_ramp
-     - 3
-     - 856
-     - 705
-     - 978
-   * - model
-     - 3
-     - 622
-     - 727
-     - 662
+     - 814
+     - 880
+     - 1110
+   * - startup_enable
+     - 6
+     - 852
+     - 769
+     - 826
    * - trim
      - 3
-     - 615
-     - 673
-     - 647
+     - 684
+     - 687
+     - 653
+   * - model
+     - 3
+     - 599
+     - 617
+     - 553
+   * - startup_ramp
+     - 3
+     - 532
+     - 393
+     - 579
    * - untrimmed
      - 30
-     - 386
-     - 227
-     - 219
-   * - flow
-     - 1
-     - 347
-     - 
-     - 
-   * - copy_ratio
-     - 3
-     - 294
-     - 313
-     - 275
-   * - supply
-     - 3
-     - 214
-     - 209
-     - 193
-   * - vco_fi
-     - 3
-     - 175
-     - 198
-     - 199
+     - 459
+     - 226
+     - 182
    * - core_rate
      - 6
-     - 192
-     - 192
-     - 80
+     - 205
+     - 205
+     - 85
+   * - supply
+     - 3
+     - 166
+     - 189
+     - 166
+   * - flow
+     - 1
+     - 154
+     - 
+     - 
    * - core_loop
      - 18
-     - 142
-     - 142
-     - 126
-   * - logic
-     - 2
-     - 90
-     - 
-     - 
+     - 134
+     - 149
+     - 84
+   * - copy_ratio
+     - 3
+     - 109
+     - 147
+     - 143
+   * - vco_fi
+     - 3
+     - 112
+     - 107
+     - 112
    * - loop
      - 9
-     - 56
-     - 66
-     - 46
+     - 26
+     - 44
+     - 49
+   * - logic
+     - 2
+     - 39
+     - 
+     - 
    * - front_end_supply
      - 9
-     - 23
-     - 26
-     - 22
+     - 8
+     - 27
+     - 10
    * - follower_margin
      - 3
-     - 12
-     - 11
-     - 8
+     - 4
+     - 5
+     - 3
    * - reset
      - 1
-     - 4
+     - 2
      - 
      - 
 
-The whole CI run took 68 minutes and 456 CPU-minutes, against the 30
+The whole CI run took 85 minutes and 514 CPU-minutes, against the 30
 minutes that the specification aims at. The conversion runs took up to
-1732 s, 96 % of their time-out, and the start-up, ramp, model and trim runs
-passed a quarter of theirs too. ``make check`` now gives the two
-configurations 6 and 2 cores, and the model bench two ngspice runs at once,
-which leaves the figures as they are. The clean-clone CI run of acb1c28 on
-2026-12-25 with that split took 73 minutes (SIGNOFF PASS for the core,
-SIGNOFF OPEN for the sensor), with conversion runs of 1349 to 1464 s, 81 %
-of their time-out, start-up up to 1087 s and the model bench up to 704 s.
-In both CI runs the conversion, start-up, ramp and model runs took more
-than a third of their time-outs. Both the aim and the quarter stay in ``signoff/pending`` under
+1358 s, 75 % of their time-out, the start-up runs up to 1110 s, the
+start-up runs from power-up up to 852 s and the trim runs up to 687 s, all
+more than a third of theirs, and the ramp runs up to 579 s, more than a
+quarter. Both the aim and the quarter stay in ``signoff/pending`` under
 ``run_time_budget``, with the reasons in design note 4.24. The pulling run
 takes 46 minutes or more on one core, so CI never makes it and its bench
 carries a 120-minute time-out of its own.
@@ -913,5 +925,5 @@ couples by 0.02 fF to each of two pull-up source nodes of the other ring,
 and by 0.11 fF to ictl_r.
 
 The rows that miss are listed in ``signoff/pending`` with their reasons and
-attempts: the error after trim over mismatch seeds at ss_cold, the f0 rows
-of the schematic ring, and the two stretch rows.
+attempts: the error after trim over mismatch seeds at ss_cold and ff_hot,
+the f0 rows of the schematic ring, and the two stretch rows.

@@ -108,7 +108,7 @@ the ss section (a negative Eta0). The buffer's current-limiting NMOS is 7.9 um
 long instead.
 
 2.4 Swing that grew with the current
------------------------------------
+------------------------------------
 
 In the first steered ring the swing from the clamp level to the next stage's
 threshold was one Vgs of a steering device, which grows by about n Ut for
@@ -309,7 +309,7 @@ deck of note 4.11). The row is met, with 0.7 us to spare at ss_cold.
 Note 2.21 adds the pull on ictl.
 
 2.20 Fall that did not finish at ss_cold
----------------------------------------
+----------------------------------------
 
 At ss, 1.62 V and -20 C the input device of each stage (one dump unit,
 1.2/0.42) pulls its node down with little overdrive, because its gate, the
@@ -361,6 +361,16 @@ signoff/picket_therm.toml startup_enable``, ``startup`` and
 the worst error after trim over the 10 seeds at ss_cold is 3.53 C against
 3.50 C before (``trim --corner tt`` and ``untrimmed --corner ss_cold
 --samples 10``). Each ring half is 287 um wide, 3 um more than before.
+
+In the clean-clone CI run of commit 1dae240 the worst error after trim over
+the 10 seeds was 3.53 C at ss_cold, 3.08 C at ff_hot (2.47 C before) and
+1.20 C at tt (1.66 C before), and the worst error before trim 8.50 C at
+ff_hot (6.23 C before). The seeded draws go to the devices in netlist order,
+so the new devices hand every seed's draws to other devices, and each seed
+is a new sample. With the injectors' gates tied to vss in the extracted
+netlist of that run, ff_hot sample 5 gives mu within 4.1e-5 of the run
+(3.10 C after trim against 3.08 C), and tt sample 5 within 2.4e-5, under
+0.03 C of reading.
 
 3. Counter
 ==========
@@ -542,7 +552,7 @@ finished, so the figures of that run were read from its output with
 and ``make pulling`` passes it with ``--at temp=25.7``.
 
 4.13 Model bench past its budget
--------------------------------
+--------------------------------
 
 The first model bench fitted each ring's line through five currents (0.5,
 0.75, 1, 1.25 and 1.5 times the 27 C current) and took 15 minutes at tt on
@@ -683,7 +693,7 @@ signoff/picket_therm.toml trim --corner tt``), and the supply bench needs no
 margin for the slowest crossing.
 
 4.22 Mismatch runs at sixteen periods
-------------------------------------
+-------------------------------------
 
 The untrimmed bench's thirty runs took a third of CI's CPU time. On the
 extracted trim records of tt, ss_cold and ff_hot from the CI run of 9fdf1fe,

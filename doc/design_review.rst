@@ -287,3 +287,10 @@ are listed in ``signoff/pending``.
      - Steps and spans were cut where the figures allow and both
        configurations run side by side, but the aim is still missed.
      - ``run_time_budget`` in ``signoff/pending``; datasheet, section 10
+   * - L19
+     - From power-up the temperature ring's ictl node started at vdd, and
+       start-up took 41.2 us at ss_cold.
+     - moderate
+     - An injector in each ring pulls ictl down until its starver copy
+       carries current.
+     - ``startup_enable`` row

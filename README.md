@@ -21,31 +21,32 @@ Picket-therm is a ratiometric temperature-to-digital converter in SKY130, placed
 
 ## Results
 
-The sensor rows below run on the extracted core, with the pnp pair, the bias and the level buffers from their schematics. The model rows run the real-number VCO model on parameters that the same bench takes from the extracted core at each corner, and the logic rows run the counter on the model and through the stock OpenROAD flow. Every figure is from one clean-clone CI run of commit ea05e83 on 2026-12-25, in which `signoff run signoff/picket_therm.toml` ended SIGNOFF OPEN (every failure listed in `signoff/pending`) and `signoff run signoff/picket_core.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
+The sensor rows below run on the extracted core, with the pnp pair, the bias and the level buffers from their schematics. The model rows run the real-number VCO model on parameters that the same bench takes from the extracted core at each corner, and the logic rows run the counter on the model and through the stock OpenROAD flow. Every figure is from one clean-clone CI run of commit 1dae240 on 2026-12-25, in which `signoff run signoff/picket_therm.toml` ended SIGNOFF OPEN (every failure listed in `signoff/pending`) and `signoff run signoff/picket_core.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every corner, the crossing runs and the run times.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 2.31 C | ss_cold (0.11 C at tt, 1.27 C at ff_hot) | met |
-| error before trim, 10 mismatch seeds a corner | ±15 C | 7.86 C | ss_cold, sample 7 | met |
+| error after one-point trim at 27 C, -20 to 85 C | ±3.0 C | 2.30 C | ss_cold (0.10 C at tt, 1.27 C at ff_hot) | met |
+| error before trim, 10 mismatch seeds a corner | ±15 C | 8.50 C | ff_hot, sample 5 | met |
 | reading shift, 1.62 to 1.98 V at 27 C | 1.5 C | 0.13 C | ss_cold | met |
-| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.41 LSB | tt (0.18 at ss_cold, 0.04 at ff_hot) | met |
-| conversion at the typical corner | ±1 LSB | 0.41 LSB | tt | met |
+| conversion, 128-cycle window, against 128 mu | ±1 LSB | 0.40 LSB | tt (0.18 at ss_cold, 0.04 at ff_hot) | met |
+| conversion at the typical corner | ±1 LSB | 0.40 LSB | tt | met |
 | phase margin, PTAT loop | ≥ 55° | 79.0° | ff_hot, 85 C | met |
 | phase margin, CTAT loop | ≥ 55° | 85.0° | ff_hot, 85 C | met |
-| supply power during conversion (transistors only) | 340 uW | 139.0 uW | tt, with 50.7 uW of logic from the flow beside it | met |
-| start-up from enable, every current within 1 % | 40 us | 39.5 us | ss_cold, -20 C | met |
-| start-up from a 20 us supply ramp (own row) | 40 us | 34.8 us | ss_cold, -20 C | met |
-| model against the extracted transistors (model) | 1.0 C | 0.17 C | ff_hot, 70 C (0.12 C at tt, 0.13 C at ss_cold) | met |
+| supply power during conversion (transistors only) | 340 uW | 139.6 uW | tt, with 50.7 uW of logic from the flow beside it | met |
+| start-up from enable after a 2 us low, every current within 1 % | 40 us | 19.4 us | ss_cold, 85 C | met |
+| start-up from enable after power-up (own row) | 40 us | 20.1 us | ss_cold, 85 C | met |
+| start-up from a 20 us supply ramp (own row) | 40 us | 15.5 us | ss_cold, -20 C | met |
+| model against the extracted transistors (model) | 1.0 C | 0.17 C | ff_hot, 70 C (0.12 C at tt, 0.14 C at ss_cold) | met |
 | quantisation step, 4096 window (model, stretch) | 0.15 C | 0.162 C | ss_cold (0.152 C at tt) | missed |
 | counter bench on the model, reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | met |
 | counter through OpenROAD: violations, setup, hold slack | 0, ≥ 0, ≥ 0 ns | 0, 72.1 ns, 0.20 ns | slow and fast, 5 % derate | met |
-| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 3.50 C | ss_cold, sample 7 | missed |
+| error after trim for each of 10 mismatch seeds (own row) | ±3.0 C | 3.53 C | ss_cold, sample 10 (3.08 C at ff_hot) | missed |
 | VCO f0/f at 1 uA (schematic ring, own row) | 0.001 | 0.060 | ss_cold, -20 C | missed |
-| drawn core: DRC (KLayout, Magic) and LVS (netgen) | 0 errors, match | 0, match | 317 x 730 um | met (layout) |
+| drawn core: DRC (KLayout, Magic) and LVS (netgen) | 0 errors, match | 0, match | 320 x 730 um | met (layout) |
 | drawn core: worse converter loop's phase margin | ≥ 55° | 79.0° | ff_hot, 85 C | met (extracted) |
 | drawn core: reference ring rate, loops closed (own rows) | 2.8 to 6 MHz | 3.37 to 4.26 MHz | ss_cold to ff_hot | met (extracted) |
 | planted faults (two in circuits, two in the layout, one in the counter) | caught | 5 of 5 | | met |
-| CI run time | 30 minutes | 68 minutes | this machine, 8 cores | missed |
+| CI run time | 30 minutes | 85 minutes | this machine, 8 cores | missed |
 
 ![error after trim](doc/trim_error.png)
 
