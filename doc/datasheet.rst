@@ -123,16 +123,17 @@ The sensor is specified over the conditions below.
 ============
 
 en must be held low for at least two clock cycles after vdd is valid,
-because it is the only reset of the counter. code and done read 0 while en is
-low. When en rises, the bias, both converters and both VCOs start, and an
+because it is the only reset of the counter. code and done read 0 while en
+is low. When en rises, the bias, both converters and both VCOs start, and an
 injector in each VCO pulls its ictl node down from vdd until the ring
 carries current. The counter waits 512 clock cycles (51.2 us), longer than
-the 40 us that the start-up rows allow. It then opens a window on a reference edge and closes
-it exactly 4096 reference edges later. The temperature counter counts while
-a two-flop synchronised copy of the window is high, so both ends carry the
-same latency. The clock domain captures the count once the window has
-closed and the synchronised temperature gate has been seen high and then
-low, and then raises done. The code holds until en falls.
+the 40 us that the start-up rows allow. It then opens a window on a
+reference edge and closes it exactly 4096 reference edges later. The
+temperature counter counts while a two-flop synchronised copy of the window
+is high, so both ends carry the same latency. The clock domain captures the
+count once the window has closed and the synchronised temperature gate has
+been seen high and then low, and then raises done. The code holds until en
+falls.
 
 The conversion time from en to done follows the reference rate. The table
 below gives it from the model of section 7 at each corner.
@@ -162,6 +163,11 @@ code is 4095 and done rises. A dead or stuck VCO of either kind therefore
 reads as 4095, a code that a working sensor never gives. This fault code is
 checked with fout_t held low, fout_t held high and fout_r held, each ending
 in 4095 at cycle 65536 (the logic bench of section 6).
+
+In simulation the counter's resets act on the falling edge of en, so en must
+fall after time zero, from unknown or high, for example passed on 1 ps late.
+Held low from time zero, the two VCO domains stay unknown and the conversion
+never ends. The silicon resets on the level of en.
 
 5. Reading and trim
 ===================
@@ -674,14 +680,16 @@ as its row is, and every other bench at the crossing's own temperature.
      - 0.12
      - 17.6
 
-Every block works at every crossing, and each figure meets the row or plan
-target that it belongs to, except f0/f, which misses its 0.001 there as at
-the sign-off corners. The schematic ring carries no wiring, so it runs about
-1.7 times faster than the drawn one. Start-up from power-up is slowest at
-ff, 85 C and 1.98 V with the passives high (19.6 us against the 40 us
-limit). At ss and 1.98 V the drawn reference runs at 2.9 MHz at 27 C, the
-slowest rate met. Every frequency bench now counts its span in reference
-periods (design note 4.21).
+Every block works at every crossing except fs, where the level buffers give
+no output edges (at 1.8 V and 27 C, at 1.62 V, at 1.8 V from 10 C up and at
+1.98 V and 85 C), so the counter reads 4095. The fs figures above are taken
+on the ring nodes. Each figure meets the row or plan target that it belongs
+to, except f0/f, which misses its 0.001 there as at the sign-off corners.
+The schematic ring carries no wiring, so it runs about 1.7 times faster than
+the drawn one. Start-up from power-up is slowest at ff, 85 C and 1.98 V with
+the passives high (19.6 us against the 40 us limit). At ss and 1.98 V the
+drawn reference runs at 2.9 MHz at 27 C, the slowest rate met. Every
+frequency bench now counts its span in reference periods (design note 4.21).
 
 The trim bench ran at every crossing on the extracted core on 2026-12-25
 (``python3 scripts/crossings.py --jobs 3 trim``, commit ea05e83), before the

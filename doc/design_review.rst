@@ -294,3 +294,10 @@ are listed in ``signoff/pending``.
      - An injector in each ring pulls ictl down until its starver copy
        carries current.
      - ``startup_enable`` row
+   * - L20
+     - The datasheet said that every block works at every crossing, though
+       the level buffers give no edges at fs, and did not say how a
+       simulation must reset the counter.
+     - minor
+     - Sections 9 and 4 say both.
+     - Datasheet, sections 4 and 9
