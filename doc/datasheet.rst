@@ -934,4 +934,5 @@ and by 0.11 fF to ictl_r.
 
 The rows that miss are listed in ``signoff/pending`` with their reasons and
 attempts: the error after trim over mismatch seeds at ss_cold and ff_hot,
-the f0 rows of the schematic ring, and the two stretch rows.
+the f0 rows of the schematic ring, the two stretch rows, the level buffers
+at fs, and the chopped front end, which is not built yet.

@@ -360,17 +360,36 @@ signoff/picket_therm.toml startup_enable``, ``startup`` and
 ``startup_ramp``, 2026-12-25). The error after trim at tt is 0.10 C, and
 the worst error after trim over the 10 seeds at ss_cold is 3.53 C against
 3.50 C before (``trim --corner tt`` and ``untrimmed --corner ss_cold
---samples 10``). Each ring half is 287 um wide, 3 um more than before.
+--samples 10``). The pull-up stack drawn as one row widened each ring half
+from 284 to 355 um, and with the sense copy beside the starver diode the two
+halves came out of unequal width, which breaks the interleaved stage band.
+The stack is now split over three bias rows and the sense copy sits beside
+the second ictl diode row, so each half is 287 um wide.
 
 In the clean-clone CI run of commit 1dae240 the worst error after trim over
 the 10 seeds was 3.53 C at ss_cold, 3.08 C at ff_hot (2.47 C before) and
 1.20 C at tt (1.66 C before), and the worst error before trim 8.50 C at
-ff_hot (6.23 C before). The seeded draws go to the devices in netlist order,
-so the new devices hand every seed's draws to other devices, and each seed
-is a new sample. With the injectors' gates tied to vss in the extracted
+ff_hot (6.23 C before). Each seed's draws are dealt to the devices in
+netlist order (a deck of two nfets with a third added ahead of them gives
+the first the draws that the second had), so the new devices hand every
+seed's draws to other devices, and each seed is a new sample. With the injectors' gates tied to vss in the extracted
 netlist of that run, ff_hot sample 5 gives mu within 4.1e-5 of the run
 (3.10 C after trim against 3.08 C), and tt sample 5 within 2.4e-5, under
 0.03 C of reading.
+
+2.22 No output edges at fs
+--------------------------
+
+At fs the ring's high level stays below the level buffer's switching level,
+so the buffer's first node only sags a few hundred millivolts each cycle and
+the Schmitt stage never flips, while both rings run. At fs, 1.8 V and 27 C
+(typical passives, the extracted core in ``picket_analog``, each fout loaded
+by a kit buf_2, trap at 2 ns for 12 us) both rings run near 3.85 MHz between
+0.39 and 1.26 V, and fout_t and fout_r stay at vdd, so the counter reads
+4095. The same holds at 1.62 V at every temperature, at 1.8 V from 10 C up
+and at 1.98 V and 85 C. The trim, supply and start-up benches read the ring
+nodes, so their fs figures exist. No fix is kept yet, and the case is listed
+in ``signoff/pending`` (``level_buffer_fs``).
 
 3. Counter
 ==========

@@ -78,7 +78,7 @@ are listed in ``signoff/pending``.
      - The start-up budget equalled the limit and left out A1's slewing.
      - moderate
      - The budget was itemised to a smaller total.
-     - ``startup`` row
+     - ``startup`` and ``startup_enable`` rows
    * - 9
      - With fout_t stuck and fout_r alive, the window closes and no timeout
        fires.
@@ -262,7 +262,7 @@ are listed in ``signoff/pending``.
      - moderate
      - The record runs to twice the settling time, and the post fails a
        shorter one.
-     - ``startup`` row; ``tests/test_startup.py``
+     - ``startup`` and ``startup_enable`` rows; ``tests/test_startup.py``
    * - L15
      - The integration error of the sensor benches was carried by no
        accuracy figure.
